@@ -26,7 +26,7 @@ rc2 c2_s c2on 200
 
 * DEVICES UNDER TEST
 xbias iref vbp vbpc vbpa vbpca vdda 0 bias
-xsh vin vr vh vpin smp smpb sel selb vdda 0 sample_hold
+xsh vin vr vh vpin smp smpb sel selb rst vdda 0 sample_hold
 xr vbp vbpc rst c2on vrst vr vdda 0 ramp
 xp vpin vh outp outn vbpa vbpca vdda 0 preamp
 

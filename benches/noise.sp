@@ -1,4 +1,4 @@
-vicslope comparator noise, preamp .noise over DC gain with hold kT/C
+vicslope comparator noise: preamp .noise over DC gain through the connect switch, hold and ramp kT/C
 * BENCH SOURCES
 vdd vdda_s 0 {vdd}
 rdd vdda_s vdda 0.5
@@ -7,46 +7,92 @@ rdl vddd_s vddd 0.5
 iiref vdda iref 10u
 riref vdda iref 1G
 vcm cm 0 0.7
-vin inp cm dc 0 ac 1
 vclk clk3 0 0
 
-* PREAMP LOADED BY THE LATCH IN RESET
-xbias iref vbp vbpc vbpa vbpca vdda 0 bias
-xpre inp cm outp outn vbpa vbpca vdda 0 preamp
-xlat outp outn clk3 q qb vdda 0 latch
-
-* HOLD NODE
-* The sample-and-hold in hold, loaded by a second preamp, driven by a test current for its capacitance.
+* CONVERSION STATE
+* Held, released and connected: the hold switch off, park off, connect on.
 vsmp smp 0 0
 vsmpb smpb 0 {vdd}
 vsel sel 0 {vdd}
 vselb selb 0 0
+vrstg rstg 0 0
+
+* RAMP NODE
+* The 1.0 V range's bank, C1 alone, driven at its bottom plate by the test source. The ramp's own
+* current source is left out because its noise integrates into the frozen kT/C term below.
+vin bank cm dc 0 ac 1
+xc1a vr bank cap_cmim w=41.26u l=41.26u
+xc1b vr bank cap_cmim w=41.26u l=41.26u
+xc1c vr bank cap_cmim w=41.26u l=41.26u
+xc1d vr bank cap_cmim w=41.26u l=41.26u
+rr vr cm 100meg noisy=0
+
+* HELD NODE
+* Floats on the hold capacitor at the common mode, tied by a noiseless 100 MOhm for the operating point, because the hold switch leaks some 0.2 nA at 125 C.
 vhin hin 0 0.7
-ihold 0 vhold dc 0 ac 1
-rhold vhold cm 1T
-xsh hin cm2 vhold vpin smp smpb sel selb vdda 0 sample_hold
-vcm2 cm2 0 0.7
-xpre2 vpin vhold o2p o2n vbpa vbpca vdda 0 preamp
+rhold vhold cm 100meg noisy=0
+
+* PREAMP THROUGH THE SAMPLE-AND-HOLD, LOADED BY THE LATCH IN RESET
+xbias iref vbp vbpc vbpa vbpca vdda 0 bias
+xsh hin vr vhold vpin smp smpb sel selb rstg vdda 0 sample_hold
+xpre vpin vhold outp outn vbpa vbpca vdda 0 preamp
+xlat outp outn clk3 q qb vdda 0 latch
+
+* CAPACITANCE PROBES
+* Copies of the hold and the ramp bank, each driven by a test current at 1 MHz. The ramp copy is released
+* with its source off, and C2 open for the 1.0 V range, whose smaller bank gives the larger kT/C.
+vhin2 hin2 0 0.7
+ihold 0 vhold2 dc 0 ac 1
+rhold2 vhold2 cm 1G
+xsh2 hin2 cm vhold2 vpin2 smp smpb sel selb rstg vdda 0 sample_hold
+xpre2 vpin2 vhold2 o2p o2n vbpa vbpca vdda 0 preamp
+iramp 0 vr2 dc 0 ac 1
+rramp vr2 cm 1G
+vrst2 vrst2 0 0.2
+vc2 c2off 0 0
+xramp2 vdda vbpc rstg c2off vrst2 vr2 vdda 0 ramp
 
 .control
-ac lin 1 1k 1k
-let gain = mean(abs(v(outp)-v(outn)))
-let gain_db = db(gain)
-ac lin 1 1meg 1meg
-let hold_f = 1/(2*pi*1e6*mean(abs(v(vhold))))
-let hold_pf = hold_f*1e12
-noise v(outp,outn) vin dec 40 1k 500meg
-let pre = onoise_total/ac1.gain
+set num_threads=1
 let tk = $temp + 273.15
-let ktc = sqrt(1.380649e-23*tk/ac2.hold_f)
-let total = sqrt(pre^2 + ktc^2)
-let preamp_uv = pre*1e6
-let ktc_uv = ktc*1e6
-let total_uv = total*1e6
-echo "gain_db = $&ac1.gain_db"
-echo "hold_pf = $&ac2.hold_pf"
-echo "preamp_uv = $&preamp_uv"
-echo "ktc_uv = $&ktc_uv"
+
+* Hold and ramp capacitance
+ac lin 1 1meg 1meg
+let hold_f = 1/(2*pi*1e6*abs(v(vhold2)))
+let ramp_f = 1/(2*pi*1e6*abs(v(vr2)))
+let hold_pf = hold_f*1e12
+let ramp_pf = ramp_f*1e12
+let hold_uv = sqrt(1.380649e-23*tk/hold_f)*1e6
+let ramp_uv = sqrt(1.380649e-23*tk/ramp_f)*1e6
+echo "hold_pf = $&hold_pf"
+echo "ramp_pf = $&ramp_pf"
+echo "ktc_uv = $&hold_uv"
+echo "ramp_ktc_uv = $&ramp_uv"
+set hold_uv = "$&hold_uv"
+set ramp_uv = "$&ramp_uv"
+
+* Preamp at the bottom, middle and top of the input span
+set worst = 0
+foreach level 0.2 0.7 1.2
+  alter vcm dc = $level
+  alter vhin dc = $level
+  ac lin 1 1k 1k
+  let gain = abs(v(outp)-v(outn))
+  let gain_db = db(gain)
+  set gain = "$&gain"
+  let mv = $level*1000
+  set mv = "$&mv"
+  echo "gain_cm{$mv}_db = $&gain_db"
+  noise v(outp,outn) vin dec 40 1k 500meg
+  let pre_uv = onoise_total/$gain*1e6
+  echo "preamp_cm{$mv}_uv = $&pre_uv"
+  if pre_uv > $worst
+    set worst = "$&pre_uv"
+  end
+end
+
+let total_uv = sqrt($worst^2 + $hold_uv^2 + $ramp_uv^2)
+echo "preamp_uv = $worst"
 echo "total_uv = $&total_uv"
 .endc
 .end

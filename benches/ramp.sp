@@ -1,49 +1,68 @@
-vicslope ramp linearity, both ranges, each ramp loaded by a preamp
+vicslope ramp linearity at the comparator's crossings, both ranges
+.include spice/vicslope.spice
+
 * BENCH SOURCES
 vdd vdda_s 0 {vdd}
 rdd vdda_s vdda 0.5
+vdl vddd_s 0 {vddd}
+rdl vddd_s vddd 0.5
 iiref vdda iref 10u
 riref vdda iref 1G
 vrst vrst_s 0 0.2
 rrst vrst_s vrst 100
-vhi hi_s 0 1.4
-rhi hi_s hi 1k
-chi hi 0 8p
+vlvl vin_s 0 0.5
+rin vin_s vin 1k
 
-* CONTROL EDGES
-* Release at 300 ns. C2 opens with the hold, 30 ns earlier, on the 1.0 V range.
-vrstg rstg 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
-vc2a c2a_s 0 pwl(0 {vdd} 270n {vdd} 270.1n 0)
-vc2b c2b_s 0 {vdd}
-rrg rstg rst 200
-rc2a c2a_s c2a 200
-rc2b c2b_s c2b 200
+* CONTROLS
+* One conversion's sequence with the count clock held low, so the latch stays in reset: hold at
+* 320 ns, sel at 330 ns, release at 350 ns. C2 opens with the hold on the 1.0 V range (vrng = 0).
+vrng rngsel 0 0
+vsmp smp_s 0 pwl(0 {vddd} 320n {vddd} 320.1n 0)
+vsel sel_s 0 pwl(0 0 330n 0 330.1n {vddd})
+vrel rel_s 0 pwl(0 {vddd} 350n {vddd} 350.1n 0)
+bc2 c2_s 0 v={vddd}*(time < 320.05n ? 1 : v(rngsel))
+xbsmp smp smp_s vddd 0 sg13g2_buf_1
+xbsel sel sel_s vddd 0 sg13g2_buf_1
+xbrel ramp_rst rel_s vddd 0 sg13g2_buf_1
+xbc2 c2_on c2_s vddd 0 sg13g2_buf_1
+vclk clk 0 0
 
-* RANGE CHANGE
-* The third ramp runs on the 0.5 V range to 0.7 V, is reset and tracks with C2 connected, then runs
-* on the 1.0 V range from a release at 11.03 us.
-vrstc rstc_s 0 pwl(0 {vdd} 300n {vdd} 300.1n 0 10.7u 0 10.7001u {vdd} 11.03u {vdd} 11.0301u 0)
-vc2c c2c_s 0 pwl(0 {vdd} 11.0u {vdd} 11.0001u 0)
-rrc rstc_s rstc 200
-rc2c c2c_s c2c 200
+xadc vin vrst iref clk smp sel ramp_rst c2_on comp vdda vddd 0 vicslope
 
-* DEVICES UNDER TEST
-xbias iref vbp vbpc vbpa vbpca vdda 0 bias
-xr1 vbp vbpc rst c2a vrst vr1 vdda 0 ramp
-xr2 vbp vbpc rst c2b vrst vr2 vdda 0 ramp
-xp1 vr1 hi o1p o1n vbpa vbpca vdda 0 preamp
-xp2 vr2 hi o2p o2n vbpa vbpca vdda 0 preamp
-* The third ramp has a bias of its own, since the first two run into their rails after 11 us.
-iiref3 vdda iref3 10u
-riref3 vdda iref3 1G
-xbias3 iref3 vbp3 vbpc3 vbpa3 vbpca3 vdda 0 bias
-xr3 vbp3 vbpc3 rstc c2c vrst vr3 vdda 0 ramp
-xp3 vr3 hi o3p o3n vbpa3 vbpca3 vdda 0 preamp
+* CROSSING
+* The preamp's differential output, masked until just after release.
+bdif dif 0 v=time > 352n ? v(xadc.xcmp.outp)-v(xadc.xcmp.outn) : -1
+.ic v(xadc.xcmp.q)=0 v(xadc.xcmp.qb)={vdd}
 
-.option method=gear reltol=1e-4
 .control
-save vr1 vr2 vr3
-tran 1n 23u 0 20n
-wrdata ramp_wave.txt vr1 vr2 vr3
+save dif xadc.vramp
+stop when v(dif) > 0.02
+* The 1.0 V range runs first on C1 alone, then C2 joins for the 0.5 V range.
+compose levels_1v0 values 0.2 0.21 0.225 0.25 0.275 0.3 0.35 0.4 0.45 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2
+compose levels_0v5 values 0.2 0.21 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.45 0.5 0.55 0.6 0.65 0.7
+let r = 0
+while r < 2
+  alter vrng dc = r
+  if r = 0
+    let levels = levels_1v0
+    set range = "1v0"
+  else
+    let levels = levels_0v5
+    set range = "0v5"
+  end
+  let n = length(levels)
+  let k = 0
+  while k < n
+    let level = levels[k]
+    alter vlvl dc = level
+    tran 1n 14u 0 20n
+    meas tran tc when v(dif)=0 rise=1 td=352n
+    meas tran vstart find v(xadc.vramp) at=450n
+    echo "crossing $range $&level $&tc $&vstart"
+    destroy all
+    let k = k + 1
+  end
+  let r = r + 1
+end
 .endc
 .end

@@ -69,6 +69,103 @@ The first ramp figures were 7.5 and 14 LSB. Opening C2 at 280 ns on the 1.0 V ra
 0.2 V, and the endpoint fit took that recovery, before release, as the ramp's first crossing of 0.2 V.
 The post-processing now reads only samples after release.
 
+Preamp gate charge at the crossing
+---------------------------------
+
+The ramp rows were first taken with the preamp's other input held above the ramp top, a state that
+no conversion sees, and read 0.2 LSB. The crossing bench (benches/ramp.sp) now runs one conversion's
+sequence for each held level, with the real sample-and-hold, ramp, bank and comparator, the latch in
+reset, and takes the time at which the preamp's output crosses zero. With the sel switch of the first
+design, which joined the pair's ramp input to the ramp while the reset switch still held it at VRST,
+the endpoint INL of those times was 1.35 and 1.02 LSB at tt, 27 C (1.0 and 0.5 V ranges), and 1.38 and
+1.23 LSB at -40 C. As the ramp nears the held level the pair leaves full steering and its ramp-side
+gate capacitance roughly doubles. For inputs near 0.2 V the reset switch supplied part of that charge
+before release, so those crossings came early.
+
+Three cures were weighed with the same crossing bench at tt (-40 and 125 C), each on a copy of the
+design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - INL 1.0 V range
+     - INL 0.5 V range
+     - start shift, 0.5 V range
+     - cost
+   * - first design
+     - 1.38 LSB
+     - 1.23 LSB
+     - 0.28 LSB
+     -
+   * - four times the ramp current and bank
+     - 0.34 LSB
+     - 0.36 LSB
+     - 0.43 LSB
+     - four times the bank area (24 more units, about 41,000 um2 of MIM)
+   * - VRST at 0 V, a 0.2 V lead-in
+     - 0.09 LSB
+     - 0.10 LSB
+     - 0.32 LSB
+     - about 205 more clocks on the 1.0 V range and 410 on the 0.5 V range
+   * - park and connect (chosen)
+     - 0.09 LSB
+     - 0.11 LSB
+     - 0.05 LSB
+     - a negative pedestal of about 5 LSB, five small switches
+
+The chosen design parks the pair's ramp input at 0 V from sel to release, with two series NMOS gated
+by sel and rst, and a connect switch joins it to the ramp a few ns after the reset switch is off. The
+connect switch's gate comes from an inverter with a weak 0.5/20 um PMOS, which delays its turn-on by
+2.9 to 3.2 ns after rst passes 0.8 V at tt, ss_cold and ff_hot (probe runs of the crossing deck). The
+pair's whole transition charge, from 0 V to the crossing, then comes from the ramp capacitor for every
+input, which is the lead-in's effect without its clocks. Its share at connect is a fixed negative
+pedestal of vrst x Cgate / C, about 5 LSB in both ranges, since C x LSB is the same in both. A smaller
+input pair with more tail current was not run. It would need about a quarter of the gate area for the
+same charge ratio, which raises the pair's offset twofold and its noise, against a noise figure that
+already has the least margin of the comparator's rows.
+
+With the chosen design the crossing bench gives, at each corner and temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - INL 1.0 V range
+     - INL 0.5 V range
+     - start shift 1.0 / 0.5 V range
+   * - tt, -40 C
+     - 0.053 LSB
+     - 0.022 LSB
+     - 0.007 / 0.008 LSB
+   * - tt, 125 C
+     - 0.088 LSB
+     - 0.107 LSB
+     - 0.044 / 0.045 LSB
+   * - ss_cold, -40 C
+     - 0.048 LSB
+     - 0.011 LSB
+     - 0.003 / 0.004 LSB
+   * - ss_cold, 125 C
+     - 0.079 LSB
+     - 0.106 LSB
+     - 0.043 / 0.049 LSB
+   * - ff_hot, -40 C
+     - 0.044 LSB
+     - 0.008 LSB
+     - 0.006 / 0.002 LSB
+   * - ff_hot, 125 C
+     - 0.115 LSB
+     - 0.160 LSB
+     - 0.046 / 0.045 LSB
+
+These are `signoff sim signoff/vicslope.toml ramp` runs on the schematic at each corner, made while
+designing. The start shift is the spread of the ramp 100 ns after release over the inputs of 0.45 V
+and above, where the pair is fully steered by then. It was 0.28 LSB on the 0.5 V range with the first
+design, because the pair's charge landed on the ramp at sel and C2 had not recovered through its switch
+by release. Since nothing lands on the ramp before release now, the finding on the sel edge is closed
+by the same change and no gain term is carried for it.
+
 Whole-circuit start
 -------------------
 

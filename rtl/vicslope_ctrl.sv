@@ -91,8 +91,8 @@ module vicslope_ctrl (
           end
         end
 
-        // One clock after the hold the preamp's ramp input leaves the input for the ramp, two
-        // clocks before release, so the reset switch absorbs the pair's gate charge.
+        // One clock after the hold the preamp's ramp input leaves the input and is parked at
+        // ground until release, when the sample-and-hold joins it to the ramp.
         HOLD: begin
           sel <= 1'b1;
           if (count == HOLD_CLOCKS - 11'd1) begin

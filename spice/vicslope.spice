@@ -19,7 +19,7 @@ xuc2 c2_on c2_onb rng3 rng3b vdda vddd vss upshift
 
 * ANALOG
 xbias iref vbp vbpc vbpa vbpca vdda vss bias
-xsh vin vramp vhold vpin smp3 smp3b sel3 sel3b vdda vss sample_hold
+xsh vin vramp vhold vpin smp3 smp3b sel3 sel3b rst3 vdda vss sample_hold
 xramp vbp vbpc rst3 rng3 vrst vramp vdda vss ramp
 xcmp vpin vhold clk3 comp vbpa vbpca vdda vddd vss comparator
 

@@ -36,32 +36,58 @@ def tag(level):
 
 
 # RAMP
+CROSSING = re.compile(r"^crossing\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+RANGES = {"1v0": 1.0, "0v5": 0.5}
+MIN_LEVELS = 15
+# The pair is fully steered at the start sample for inputs this far above VRST, so their ramp starts
+# differ only by what landed on the ramp before release.
+STEERED_LEVEL = 0.45
+
+
+def ramp(folder):
+    rows = CROSSING.findall((folder / "run.log").read_text())
+    lines = []
+    for label, full_scale in RANGES.items():
+        points = [[float(value) for value in row[1:]] for row in rows if row[0] == label]
+        if len(points) < MIN_LEVELS:
+            raise ValueError(f"run.log holds {len(points)} crossings on the {label} range, {MIN_LEVELS} wanted")
+        level, crossing, start = (np.array(column) for column in zip(*points))
+        order = np.argsort(level)
+        level, crossing, start = level[order], crossing[order], start[order]
+        if np.any(np.diff(crossing) <= 0):
+            raise ValueError(f"the {label} crossing times do not rise with the held level")
+
+        # Endpoint INL of the crossing times, in LSB of the range
+        lsb = full_scale / 1024
+        fit = measure.endpoint_deviation(level, crossing)
+        lines.append(f"inl_{label}_lsb = {fit['deviation'] / fit['slope'] / lsb:.4g}")
+        lines.append(f"slope_{label}_mv_per_us = {1e-3 / fit['slope']:.5g}")
+
+        steered = start[level >= STEERED_LEVEL]
+        if steered.size < 2:
+            raise ValueError(f"fewer than two {label} levels lie at or above {STEERED_LEVEL} V")
+        lines.append(f"start_shift_{label}_lsb = {(np.max(steered) - np.min(steered)) / lsb:.4g}")
+    return lines
+
+
+# RANGE CHANGE
 RAMP_RELEASE = 300e-9
 CHANGED_RELEASE = 11.03e-6
 CHANGE_LEVELS = [0.3, 0.5, 0.7, 0.9, 1.1]
 
 
-def ramp(folder):
-    data = table(folder / "ramp_wave.txt", 6)
-    first = data[data[:, 0] > RAMP_RELEASE]
-    lines = []
-    slopes = {}
-    for label, column, top in [("1v0", 1, 1.2), ("0v5", 3, 0.7)]:
-        full_scale = top - 0.2
-        result = measure.endpoint_inl(first[:, 0], first[:, column], 0.2, top, full_scale / 1024)
-        slopes[label] = result["slope"]
-        lines.append(f"inl_{label}_lsb = {result['inl_lsb']:.4g}")
-        lines.append(f"slope_{label}_mv_per_us = {result['slope'] * 1e-3:.5g}")
+def range_change(folder):
+    data = table(folder / "ramp_wave.txt", 4)
+    slope = (1.1 - 0.3) / (measure.crossing_time(data[:, 0], data[:, 1], 1.1, "rise", after=RAMP_RELEASE)
+                           - measure.crossing_time(data[:, 0], data[:, 1], 0.3, "rise", after=RAMP_RELEASE))
 
     # 1.0 V ramp after a 0.5 V range conversion, against a fresh one, in LSB of the 1.0 V range
-    slope = slopes["1v0"]
     worst = 0.0
     for level in CHANGE_LEVELS:
         fresh = measure.crossing_time(data[:, 0], data[:, 1], level, "rise", after=RAMP_RELEASE) - RAMP_RELEASE
-        changed = measure.crossing_time(data[:, 4], data[:, 5], level, "rise", after=CHANGED_RELEASE) - CHANGED_RELEASE
+        changed = measure.crossing_time(data[:, 2], data[:, 3], level, "rise", after=CHANGED_RELEASE) - CHANGED_RELEASE
         worst = max(worst, abs(changed - fresh) * slope * 1024)
-    lines.append(f"range_change_lsb = {worst:.4g}")
-    return lines
+    return [f"range_change_lsb = {worst:.4g}"]
 
 
 # DELAY
@@ -127,13 +153,15 @@ def power(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bench_post.py", description="Figures from a bench's run folder.")
-    parser.add_argument("bench", choices=["ramp", "delay", "coupling", "convert_1v0", "convert_0v5", "power"])
+    parser.add_argument("bench", choices=["ramp", "range_change", "delay", "coupling", "convert_1v0", "convert_0v5", "power"])
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
     try:
         folder = run_folder(args)
         if args.bench == "ramp":
             lines = ramp(folder)
+        elif args.bench == "range_change":
+            lines = range_change(folder)
         elif args.bench == "delay":
             lines = delay(folder)
         elif args.bench == "coupling":
