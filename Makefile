@@ -1,9 +1,9 @@
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all gmid gmid-plot rtl test signoff convert clean
+.PHONY: all gmid gmid-plot rtl layout test signoff convert clean
 
-all: gmid rtl
+all: gmid rtl layout
 
 # GM/ID TABLES
 gmid:
@@ -17,6 +17,10 @@ test:
 
 clean:
 	rm -rf build
+
+# DRAWN BLOCKS
+layout:
+	$(PYTHON) layout/draw.py all
 
 # CONTROL LOGIC FOR D_COSIM
 rtl: build/rtl/vicslope_ctrl

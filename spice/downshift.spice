@@ -9,8 +9,4 @@ xp1 mid in vddd vddd sg13_hv_pmos w=2u l=0.4u ng=1 ; gm/ID 3.3 at 32 uA peak, L 
 * SECOND INVERTER
 xn2 out mid vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; gm/ID 3.3 at 40 uA peak, L min
 xp2 out mid vddd vddd sg13_hv_pmos w=2u l=0.4u ng=1 ; gm/ID 3.3 at 31 uA peak, L min
-
-* WIRE LOADS
-xwmid mid vss cparasitic c=2f
-xwout out vss cparasitic c=3f
 .ends downshift
