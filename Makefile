@@ -22,6 +22,10 @@ clean:
 layout:
 	$(PYTHON) layout/draw.py all
 
+.PHONY: rules
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/*.gds
+
 # CONTROL LOGIC FOR D_COSIM
 rtl: build/rtl/vicslope_ctrl
 
