@@ -229,3 +229,32 @@ clock copy and fell in 1.67 ns at ss_cold. A series limiter of 1u/0.4u then gave
 only 1.4 at ss, -40 C, vddd 1.08 V and vdda 3.6 V. The limiter is now 1.5u/1.5u with its gate on the
 opposite 1.2 V input, which gives a ratio of 4.15 at that crossing (upshift bench), and the outputs
 have small inverters. The control copies drive switch gates of 20 to 50 fF, so they need no buffer.
+
+Layout
+------
+
+The down-shifter and the latch are drawn by layout/draw.py from the kit's PCells. The latch's input pair
+and second-stage pair are interdigitated. Its cross-coupled pairs have one finger per device, so they sit
+mirrored about the axis rather than split, which would change their finger width.
+
+- The first latch drawing placed the input pair and the second-stage pair common-centroid (A B B A) and
+  routed every net through shared channels without shields. Extraction gave 10.7 fF of wiring on fp
+  against 10.0 fF on fn, and 4.4 fF on a against 3.9 fF on b. The extracted latch then took the same
+  decision at +1 mV, -1 mV and -5 mV (latch_decision deck at tt, -40 C). On the schematic, 0.5 fF added to
+  fp alone made the latch decide wrongly at 3 mV, and 0.5 fF on a or on x at 1 mV. A common-centroid pair
+  is its own mirror image, so fp and fn could only be balanced by trimming wires. We redrew the latch
+  mirror-symmetric with the names swapped. Both pairs are interdigitated A B A B, fp and fn, a and b, x
+  and y each lie on adjacent channel tracks between vss shields, and both nets of a pair have stubs of
+  equal length. The wiring of fp and fn then differed by 0.03 fF (signoff extract).
+- That drawing still missed +1 mV at ff_hot, 125 C. The tail and the clocked tail-gate pull-up, which
+  have no mirror partner, stood next to the pull-ups driven by x and y, so tail coupled 0.13 fF more to
+  x than to y and tg 0.12 fF more to y than to x. The unshielded xb and yb differed by 8%, q and qb by
+  15%. The tail-gate pull-ups now sit at the outer ends of P1, where every neighbour has its mirror
+  image, the single devices turn their supply strips towards the pair, inp and inn, xb and yb, q and qb
+  got shields too, and the tracks of nets that are their own mirror image span the channel
+  symmetrically. fp and fn now differ by 0.03 fF (0.2%) and x and y by 0.04 fF. The extracted latch
+  decides 1 mV of either sign at every corner and temperature, in at most 3.67 ns at ss_cold, 125 C
+  (signoff sim of latch_decision). The same deck with 0.1 mV instead of 1 mV, run outside signoff on the
+  extracted netlist, still decides correctly at ff_hot, 125 C and at tt, -40 C.
+- Abutting two PCells of different widths on a shared strip gave contact bars, a poly to Activ space and
+  pSD notches in DRC. Devices of different widths now stand apart, and one pSD covers each PMOS row.

@@ -53,26 +53,4 @@ xqbp1 qbm xb vdda vdda sg13_hv_pmos w=3u l=0.4u ng=1 ; gm/ID 0.3 at 0.33 mA peak
 xqbp2 qb q qbm vdda sg13_hv_pmos w=3u l=0.4u ng=1 ; gm/ID 0.9 at 0.33 mA peak, L min
 xqbn1 qb xb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; gm/ID 0.5 at 0.44 mA peak, L min
 xqbn2 qb q vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; gm/ID 0.4 at 81 uA peak, L min
-
-* WIRE LOADS
-xwclkb clkb vss cparasitic c=2f
-xwtg tg vss cparasitic c=2f
-xwtgm1 tgm1 vss cparasitic c=1f
-xwtgm2 tgm2 vss cparasitic c=1f
-xwtgc1 tgc1 vss cparasitic c=1f
-xwtgc2 tgc2 vss cparasitic c=1f
-xwtail tail vss cparasitic c=2f
-xwfp fp vss cparasitic c=2f
-xwfn fn vss cparasitic c=2f
-xws2 s2 vss cparasitic c=2f
-xwa a vss cparasitic c=1f
-xwb b vss cparasitic c=1f
-xwx x vss cparasitic c=2f
-xwy y vss cparasitic c=2f
-xwxb xb vss cparasitic c=2f
-xwyb yb vss cparasitic c=2f
-xwqm qm vss cparasitic c=1f
-xwqbm qbm vss cparasitic c=1f
-xwq q vss cparasitic c=5f
-xwqb qb vss cparasitic c=5f
 .ends latch
