@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all gmid gmid-plot rtl layout test signoff convert clean
+.PHONY: all gmid gmid-plot rtl layout test signoff convert clean crossings trip-mismatch conversion-extremes
 
 all: gmid rtl layout
 
@@ -41,3 +41,25 @@ convert: rtl
 
 signoff: all
 	signoff run signoff/vicslope.toml
+
+# RUNS OUTSIDE CI
+# Each takes CPU-hours; the figures are recorded in doc/design_notes.rst.
+SIM_JOBS ?= 2
+crossings: all
+	for bench in noise trip coupling range_change delay ramp latch downshift upshift; do \
+	  for corner in ss_cold_x ff_hot_x; do \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner -j $(SIM_JOBS) --out build/crossings/$$bench-$$corner || exit 1; \
+	  done; \
+	done
+
+trip-mismatch: all
+	for corner in ss_cold ff_hot; do \
+	  signoff sim signoff/vicslope.toml trip --corner $$corner --samples 30 -j $(SIM_JOBS) --out build/trip/$$corner || exit 1; \
+	done
+
+# Full scale of the 1.0 V range at ss_cold, and the bottom of the 0.5 V range at both extremes
+conversion-extremes: all
+	signoff sim signoff/vicslope.toml convert_one --corner ss_cold --samples 5 --at vin=1.19 --at rng=0 -j $(SIM_JOBS) --out build/extremes/full_scale-ss_cold || exit 1
+	for corner in ss_cold ff_hot; do \
+	  signoff sim signoff/vicslope.toml convert_one --corner $$corner --samples 5 --at vin=0.2005 --at rng=1 -j $(SIM_JOBS) --out build/extremes/bottom-$$corner || exit 1; \
+	done
