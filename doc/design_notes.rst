@@ -258,3 +258,20 @@ mirrored about the axis rather than split, which would change their finger width
   extracted netlist, still decides correctly at ff_hot, 125 C and at tt, -40 C.
 - Abutting two PCells of different widths on a shared strip gave contact bars, a poly to Activ space and
   pSD notches in DRC. Devices of different widths now stand apart, and one pSD covers each PMOS row.
+
+The preamp's input pair is one row of 50 fingers in the pattern A B B A, which is its own mirror image with
+inp and inn swapped. With 25 fingers a device the row ends on a drain at each side, and the two centroids
+lie 1/25 of a finger pitch apart, the closest that an odd count allows in one row. The loads lie side by
+side between two dummies at vss, and the pole capacitors sit over them, one each side of the axis, with
+their bottom plates joined into one Metal5 sheet at vss. The cell is 44.7 by 51.5 um. The extracted preamp
+gives 46.9 uV rms of input noise at -40 C and 75.9 uV rms at 125 C (signoff sim of preamp_noise at tt),
+against 47.8 and 76.9 uV rms for the schematic with its wire-load estimates (the same run with --schematic,
+before they were removed).
+
+- The end dummies first had their gates at vdda, and LVS found two PMOS more than the schematic. It drops a
+  dummy only when gate, source and drain are one net, and these dummies share the end drains, so their
+  diffusion is on outn and outp. Each dummy's gate now goes to the output beside it.
+- The input and output pairs of tracks first had a neighbour on one side only (cs below inp, a vss shield
+  above outp). Extraction gave 41.3 fF of wiring on outp against 36.3 fF on outn, and 38.6 fF on inp against
+  33.5 fF on inn. Each pair now lies between two shields (vdda for the inputs, vss for the outputs), and the
+  nets of a pair differ by 0.03 fF or less (signoff extract).

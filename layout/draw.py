@@ -18,6 +18,8 @@ CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 THICKOX = (44, 0)
+TOPVIA = (125, 0)
+TOPMETAL = (126, 0)
 METAL = [GATPOLY, (8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
 VIA = [CONT, (19, 0), (29, 0), (49, 0), (66, 0)]
 LABEL = 25
@@ -32,7 +34,7 @@ BAR_GAP = 0.33  # Activ edge to bar centre, which keeps the contact 0.17 from Ac
 PITCH = 0.5  # channel tracks
 WELL = 0.62  # thick-oxide NWell enclosures and spaces
 ROW_GAP = 0.6  # tie strip to device Activ, clear of the pSD and gate rules
-KINDS = {"nmos": "nmosHV", "pmos": "pmosHV", "ptap": "ptap1", "ntap": "ntap1"}
+KINDS = {"nmos": "nmosHV", "pmos": "pmosHV", "ptap": "ptap1", "ntap": "ntap1", "rppd": "rppd", "cmim": "cmim"}
 
 loaded = {}
 
@@ -424,7 +426,160 @@ def latch():
     return cell
 
 
-CELLS = {"downshift": downshift, "latch": latch}
+# PREAMP
+# The input pair is one row of 50 fingers, A B B A from the left, so each drain strip serves two fingers of one
+# device and every source strip is cs. The row is its own mirror image with the names swapped, which keeps the
+# wiring of outn and outp alike. With 25 fingers a device, both ends of the row are drains, and the end dummies
+# share them. Each dummy has gate, source and drain on that output, because LVS drops only a dummy whose three
+# terminals are one net. The two centroids lie 1/25 of a finger pitch apart, the least that 25 fingers in one row
+# allow. Rows from the bottom: tail gate tracks, tail, vdda ties, cs and input tracks, pair, output tracks, the
+# loads under the two MIM capacitors, vss ties.
+FINGER = 0.83  # finger pitch of the 0.45 um PCells
+PAIR = (520, 0.45, 52)  # xm1, xm2 and the two end dummies
+CASCODE_HALF = (48, 0.45, 5)
+TAIL = (96, 0.45, 10)
+LOAD = {"w": "1u", "l": "19.6u", "b": 0}
+POLE = {"w": "20.5u", "l": "20.5u"}
+LOAD_PITCH = 2.6
+POLE_GAP = 0.7  # MIM edge to the axis, which keeps the two top plates 1.64 um apart (TM1.b)
+
+
+def pair_net(strip):
+    """Net of a strip of the pair row, counted from the left dummy's outer strip."""
+    if strip in (0, 52):
+        return "outn" if strip == 0 else "outp"
+    if strip % 2 == 0:
+        return "cs"
+    return "outn" if strip // 2 % 2 == 0 else "outp"
+
+
+def pair_gate(finger):
+    """Gate net of a finger of the pair row, or None for a dummy."""
+    if finger in (0, 51):
+        return None
+    return "inp" if (finger - 1) % 4 in (0, 3) else "inn"
+
+
+def gate_group(cell, device, fingers, centre):
+    """Poly from the listed gates to one bar below the row, contacted once in its middle."""
+    for index in fingers:
+        x0, x1 = device.gates[index]
+        box(cell, GATPOLY, x0, centre, x1, device.y)
+    left, right = device.gates[fingers[0]][0], device.gates[fingers[-1]][1]
+    box(cell, GATPOLY, left, centre - BAR / 2, right, centre + BAR / 2)
+    x = (left + right) / 2
+    box(cell, CONT, x - CONT_SIZE / 2, centre - CONT_SIZE / 2, x + CONT_SIZE / 2, centre + CONT_SIZE / 2)
+    box(cell, METAL[1], x - 0.08, centre - 0.13, x + 0.08, centre + 0.13)
+    return x, centre
+
+
+def preamp():
+    cell = gdstk.Cell("preamp")
+    edge = 21.7
+    strap_x = edge - 0.1
+    tail_y = 2.0
+    tails = chain(cell, "pmos", [CASCODE_HALF, TAIL, CASCODE_HALF], -(20 * FINGER + 0.3) / 2, tail_y)
+    vdda = tap(cell, "ntap", -edge, edge, tails[0].top + ROW_GAP)
+    cs = vdda + 1.1
+    inputs = cs + 2 * PITCH
+    pair = Device(cell, "pmos", *PAIR, x=-(PAIR[2] * FINGER + 0.3) / 2, y=inputs + 2 * PITCH + 0.57 + BAR_GAP)
+    outputs = pair.top + 0.6 + PITCH
+    shield = outputs + 2 * PITCH
+    load_y = shield + 1.0
+    pole_y = shield + 1.3
+    vss = tap(cell, "ptap", -edge - 0.3, edge + 0.3, load_y + 20.6)
+    nets = {net: [] for net in ("t1", "vbpa", "vbpca", "cs", "inp", "inn", "outn", "outp", "vss")}
+
+    # TAIL AND CASCODE
+    # xmt sits in the middle and xmtc in two halves outside it, so cs leaves at both ends and rises on Metal2
+    # over the ties.
+    left, tail, right = tails
+    for half, outer in ((left, (0, 2, 4)), (right, (1, 3, 5))):
+        nets["vbpca"] += gate_bar(cell, half, "bottom")
+        for index, x in enumerate(half.strips):
+            if index in outer:
+                via(cell, x, half.top - 0.2, 1, 2)
+                box(cell, METAL[2], x - 0.1, half.top - 0.2, x + 0.1, cs)
+            else:
+                nets["t1"].append(half.end(index, "bottom"))
+    nets["vbpa"] += gate_bar(cell, tail, "bottom")
+    for index in range(1, len(tail.strips) - 1):
+        if index % 2:
+            strap(cell, tail, index, vdda)
+        else:
+            nets["t1"].append(tail.end(index, "bottom"))
+    implant(cell, tails)
+
+    # INPUT PAIR
+    bar = pair.y - BAR_GAP
+    for strip in range(len(pair.strips)):
+        net = pair_net(strip)
+        nets[net].append(pair.end(strip, "bottom" if net == "cs" else "top"))
+    for strip in range(1, len(pair.strips), 2):
+        fingers = [finger for finger in (strip - 1, strip) if pair_gate(finger)]
+        nets[pair_gate(fingers[0])].append(gate_group(cell, pair, fingers, bar))
+
+    # DUMMIES
+    for finger, strip in ((0, 0), (len(pair.gates) - 1, len(pair.strips) - 1)):
+        x, _ = gate_group(cell, pair, [finger], bar)
+        end = pair.strips[strip]
+        box(cell, METAL[1], end - 0.08, bar - 0.13, end + 0.08, pair.y)
+        box(cell, METAL[1], min(x, end) - 0.08, bar - 0.13, max(x, end) + 0.08, bar + 0.13)
+
+    # LOADS
+    # Dummy, xr1, xr2, dummy, with the dummies at vss on both ends. xr1 and xr2 meet their tracks between two drain
+    # stubs.
+    for index, net in enumerate(("vss", "outn", "outp", "vss")):
+        x = (index - 1.5) * LOAD_PITCH
+        cell.add(gdstk.Reference(pcell("rppd", **LOAD), (x - 0.5, load_y)))
+        stub = x if net == "vss" else math.copysign(2 * FINGER, x)
+        nets[net].append((stub, load_y - 0.43))
+        box(cell, METAL[1], x - 0.08, load_y + 20.03, x + 0.08, vss)
+
+    # POLE CAPACITORS
+    # The top plates come down to the output tracks through TopVia1 beside the bottom plates, which are one Metal5
+    # sheet at vss over the loads.
+    for side, track_y in ((-1, outputs), (1, outputs + PITCH)):
+        x = side * (POLE_GAP + 10.25)
+        cell.add(gdstk.Reference(pcell("cmim", **POLE), (POLE_GAP if side > 0 else -POLE_GAP - 20.5, pole_y)))
+        via(cell, x, track_y, 2, 5, pads=[3, 4])
+        box(cell, METAL[5], x - 0.31, track_y - 0.31, x + 0.31, track_y + 0.31)
+        box(cell, TOPVIA, x - 0.21, track_y - 0.21, x + 0.21, track_y + 0.21)
+        box(cell, TOPMETAL, x - 0.82, track_y - 0.63, x + 0.82, pole_y + 1.0)
+    box(cell, METAL[5], -POLE_GAP - 21.1, pole_y - 0.6, POLE_GAP + 21.1, pole_y + 21.1)
+    for x in (-18, -14, -10, -6, 6, 10, 14, 18):
+        via(cell, x, vss, 1, 5, pads=[2, 3, 4])
+
+    # CHANNELS
+    track(cell, tail_y - 0.9, nets["t1"])
+    track(cell, tail_y - 1.4, nets["vbpca"], name="vbpca")
+    track(cell, tail_y - 1.9, nets["vbpa"], name="vbpa")
+    track(cell, cs, nets["cs"])
+    for net, y in (("inp", inputs), ("inn", inputs + PITCH)):
+        track(cell, y, nets[net], name=net, reach=(inputs, inputs + PITCH))
+    for net, y in (("outn", outputs), ("outp", outputs + PITCH)):
+        track(cell, y, nets[net], name=net, reach=(outputs, outputs + PITCH))
+
+    # SHIELDS
+    # vdda shields on both sides of the input tracks and vss shields on both sides of the output tracks, so each
+    # net of a pair has the same neighbours.
+    track(cell, cs + PITCH, [], risers=(-strap_x, strap_x))
+    track(cell, inputs + 2 * PITCH, [], risers=(-strap_x, strap_x))
+    track(cell, outputs - PITCH, [], risers=(-strap_x, strap_x))
+    track(cell, shield, nets["vss"], risers=(-strap_x, strap_x))
+    for x in (-strap_x, strap_x):
+        via(cell, x, vdda, 1, 3)
+        riser(cell, x, vdda, inputs + 2 * PITCH)
+        via(cell, x, vss, 1, 3)
+        riser(cell, x, outputs - PITCH, vss)
+
+    box(cell, NWELL, pair.x - WELL, tail_y - WELL, pair.x + pair.width + WELL, pair.top + WELL)
+    label(cell, "vdda", 1, 0, vdda)
+    label(cell, "vss", 1, 0, vss)
+    return cell
+
+
+CELLS = {"downshift": downshift, "latch": latch, "preamp": preamp}
 
 
 def main():

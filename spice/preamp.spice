@@ -19,9 +19,4 @@ xr2 outp vss vss rppd w=1u l=19.6u b=0
 * POLE CAPACITORS
 xc1 outn vss cap_cmim w=20.5u l=20.5u
 xc2 outp vss cap_cmim w=20.5u l=20.5u
-
-* WIRE LOADS
-xcw1 outn vss cparasitic c=15f
-xcw2 outp vss cparasitic c=15f
-xcw3 cs vss cparasitic c=20f
 .ends preamp
