@@ -38,18 +38,16 @@ save trip xadc.vramp xadc.vhold
 stop when v(trip) > 0.6
 tran 0.1n 1.2u 0 0.1n
 meas tran tc when v(trip)=0.6 rise=1
-meas tran start min v(xadc.vramp) from=350n to=380n
 
-* The latch decided on the last count clock edge before comp rose.
+* The latch decided on the last count clock edge before comp rose, counted from the release edge.
+let clocks = floor(tc/1e-8) - 35
 let edge = 1e-8*floor(tc/1e-8) + 0.5e-9
 meas tran ramp_at find v(xadc.vramp) at=$&edge
 meas tran held_at find v(xadc.vhold) at=$&edge
 
-* Ramp travel from its start to the deciding edge, and the trip point above the held level with half a
-* clock's travel taken off for the edge's quantisation.
-let headroom_lsb = (ramp_at - start)/lsb
+* The trip point above the held level, with half a clock's travel taken off for the edge's quantisation.
 let offset_lsb = (ramp_at - held_at)/lsb - 0.5
-echo "headroom_lsb = $&headroom_lsb"
+echo "clocks = $&clocks"
 echo "offset_lsb = $&offset_lsb"
 .endc
 .end

@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was read against the specification by reviewers who had no part in it, working concrete cases
-by hand, and a second reading added three cases (S1 to S3). The table keeps each finding, its fix and
-what covers it now. "Not run yet" means that no test or run of this project shows the finding closed.
+by hand, and a second reading added three cases (S1 to S3). The built converter was then read again,
+which added four more (A1 to A4). The table keeps each finding, its fix and what covers it now. "Not run yet" means that no test or run of this project shows the finding closed.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +96,8 @@ what covers it now. "Not run yet" means that no test or run of this project show
        INL that a linear k in the model hides.
      - high
      - Balanced sampling: the preamp's ramp input tracks vin with the hold, so the pair is in the same
-       state at the hold and at the crossing; the ramp input moves to the ramp one clock after the hold.
+       state at the hold and at the crossing. One clock after the hold the ramp input is parked at 0 V,
+       and it joins the ramp after release (see A1).
      - Coupling bench (held_curvature_lsb 0.01 LSB at tt, against about 2 LSB before the fix). The model's
        curve and the density rows are not built yet.
    * - S2
@@ -114,3 +115,42 @@ what covers it now. "Not run yet" means that no test or run of this project show
      - The logic ignores comp until the first evaluation after release has passed the synchroniser.
      - Logic tests (tests/test_ctrl.py: comp high through tracking, with both offset signs). The model
        driving comp during tracking is not built yet.
+   * - A1
+     - The pair's ramp-side gate capacitance roughly doubles over the 200 mV before the crossing. For
+       inputs near 0.2 V the reset switch supplied part of that charge before release, so the crossings
+       bent by 1.2 to 1.4 LSB (endpoint INL) near the bottom of each range, while the ramp rows, taken
+       with the other input above the ramp top, read 0.2 LSB.
+     - high
+     - The ramp rows are taken at the crossings (benches/ramp.sp). The pair's ramp input is parked at
+       0 V from sel to release and joined to the ramp a few ns after the reset switch is off, so its
+       whole transition charge comes from the ramp capacitor for every input and becomes offset.
+       Weighed against four times the ramp current and bank, and a 0.2 V lead-in
+       (doc/design_notes.rst).
+     - ramp_inl_1v0 and ramp_inl_0v5 at every corner and at -40 and 125 C. The density rows through the
+       model are not built yet.
+   * - A2
+     - 0.5 V range, ss_cold, input at 0.2 V: the smallest start pedestal cleared the comparator offset
+       at about 2.2 sigma, from five samples.
+     - medium
+     - Offset sigma from 30 mismatch samples of the trip-point bench (benches/trip.sp) at ss_cold and
+       ff_hot. The charge taken at connect adds about 5 LSB of pedestal, and the pedestal less the held
+       error clears 3 sigma at both corners (doc/design_notes.rst).
+     - `make trip-mismatch`, run outside CI and recorded. The project row trip_headroom on ten samples at
+       each of ss_cold and ff_hot in CI. The conversion of 0.2005 V with mismatch at ss_cold and ff_hot
+       (`make conversion-extremes`), recorded.
+   * - A3
+     - The noise bench drove the preamp from an ideal source and left out the sel switch and the ramp's
+       frozen reset noise.
+     - low
+     - The noise bench drives the preamp's ramp input from the 1.0 V range's bank through the
+       sample-and-hold's connect switch, at 0.2, 0.7 and 1.2 V, and adds sqrt(kT/C) of the ramp bank,
+       measured on the ramp block, as its own term beside the hold's.
+     - noise and noise_stretch at both temperatures.
+   * - A4
+     - When sel moved the pair's input from vin to the ramp, its gate charge landed on the ramp, and C2
+       recovered through its switch too slowly, so the 0.5 V range started up to 0.4 LSB high in
+       proportion to the input.
+     - low
+     - Removed by the fix of A1: nothing lands on the ramp before release, so no gain term is carried.
+     - The crossing bench prints the start shift over the inputs of 0.45 V and above
+       (ramp.start_shift_1v0_lsb and ramp.start_shift_0v5_lsb, at every corner in CI).

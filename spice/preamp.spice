@@ -12,7 +12,8 @@ xm1 outn inp cs vdda sg13_hv_pmos w=250u l=0.45u ng=25      ; gm/ID 16.9 at 50 u
 xm2 outp inn cs vdda sg13_hv_pmos w=250u l=0.45u ng=25
 
 * LOADS
-* 4.5 kOhm each, so the fully steered drop is 0.45 V and the steered drain stays saturated at ff_hot.
+* About 5.2 kOhm each at tt, so the fully steered drop is 0.47 V at ff_hot and the steered drain stays
+* saturated.
 xr1 outn vss vss rppd w=1u l=19.6u b=0
 xr2 outp vss vss rppd w=1u l=19.6u b=0
 

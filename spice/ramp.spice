@@ -11,10 +11,11 @@ xmp1c vramp vbpc s1 vdda sg13_hv_pmos w=6u l=2u ng=1       ; cascode, Rout 31 GO
 xmr vramp rst vrst vss sg13_hv_nmos w=10u l=0.45u ng=2     ; Ron about 250 Ohm, 0.25 mV at 1 uA
 
 * START PEDESTAL
-* The falling reset gate kicks vramp down by Cped x vdda / C, with the switch's own charge about 16 LSB
-* in both ranges, because LSB x C is the same for both. That covers the comparator offset at 3 sigma
-* (about 5 LSB sigma on the 0.5 V range with mismatch) for an input at 0.2 V.
-xcped rst vramp cap_cmim w=5u l=5u
+* The falling reset gate kicks vramp down by Cped x vdda / C, with the switch's own charge, and the
+* preamp's gate charge at connect takes about 5 LSB more. In clocks from release it is the same in both
+* ranges, because LSB x C is. It must cover the comparator offset at 3 sigma (about 8 LSB sigma on the
+* 0.5 V range with mismatch) for an input at 0.2 V.
+xcped rst vramp cap_cmim w=8u l=8u
 
 * C1, FOUR UNITS OF 2.56 PF
 xc1a vramp vss cap_cmim w=41.26u l=41.26u
