@@ -166,6 +166,42 @@ design, because the pair's charge landed on the ramp at sel and C2 had not recov
 by release. Since nothing lands on the ramp before release now, the finding on the sel edge is closed
 by the same change and no gain term is carried for it.
 
+Start pedestal against the offset
+--------------------------------
+
+The trip-point bench (benches/trip.sp) runs one conversion's sequence for a 0.2 V input on the 0.5 V
+range, with the count clock running and the latch clocked, and counts the clocks from release to the
+edge on which the latch first decides that the ramp has passed the held level. With the 5 um kick
+capacitor, 30 mismatch samples gave 18.6 clocks on average and 7.9 clocks sigma at ss_cold, and 17.9 and
+8.2 at ff_hot, so the pedestal less the held error (about 17 clocks at both) cleared the offset at only
+about 2.1 sigma. The offset at the trip is 7.0 LSB sigma at ss_cold and 8.4 LSB at ff_hot (3.4 and 4.1
+mV). These runs used the schematics of that time.
+
+The bench first took the ramp's lowest point after release as its start. On the 0.5 V range the kick lands
+on C1 first and spreads to C2 through its switch, so that point lies 7 to 14 LSB below the line that the
+ramp then follows, and the figure read far too well. It now counts clocks, which is what the logic counts.
+
+Most of the offset is the preamp's. Its input-referred offset alone is 3.0 mV sigma at tt (20 mismatch
+samples of a DC sweep of the schematic), and 2.8 mV with ideal resistors in place of the rppd loads, so
+the pair's threshold mismatch dominates. Halving it would take four times the pair's gate area, with four
+times the gate charge of A1 and the input capacitance on the ramp. We enlarged the pedestal instead. The
+kick capacitor is now 8 um square (64 um2), and ten mismatch samples at tt give 35 clocks on
+average and 10.2 clocks at the mean less 3 sigma (signoff sim of trip). The project row trip_headroom
+holds the mean less 3 sigma of ten samples to at least 2 clocks at ss_cold and ff_hot in CI, since a trip
+on the first clock reads as the lowest code. The larger pedestal takes about 18 more clocks of the window.
+
+Noise with the real source impedance
+------------------------------------
+
+The noise bench drove the preamp's ramp input from an ideal source. It now drives the 1.0 V range's bank
+(C1, whose smaller capacitance gives the larger kT/C) at its bottom plate, and the bank reaches the preamp
+through the sample-and-hold's connect switch. The held input floats on the hold capacitor. The bench
+takes the worst of the preamp's input-referred noise at 0.2, 0.7 and 1.2 V, and adds the frozen reset
+noise of the hold and of the ramp bank, each sqrt(kT/C) with C measured at 1 MHz on its own block. The
+first cut tied both inputs to the common mode through 1 TOhm, and at 125 C the hold switch's leakage
+pulled the held node 175 mV away and steered the pair (gain -7 dB). They are tied through a noiseless 100
+MOhm now, whose corner lies below the band.
+
 Whole-circuit start
 -------------------
 

@@ -35,7 +35,7 @@ xmpk2 pk rst vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 * CONNECT
 * The gate inverter's PMOS is weak and long, so connect turns on a few ns after rst has fallen
 * through the reset switch's threshold, and the NMOS side turns it off at once when rst rises.
-xmcn vramp cn vpin vss sg13_hv_nmos w=2u l=0.45u ng=1      ; Ron under 1 kOhm to 1.2 V, as the old sel switch
+xmcn vramp cn vpin vss sg13_hv_nmos w=2u l=0.45u ng=1      ; Ron under 1 kOhm up to 1.2 V
 xmin cn rst vss vss sg13_hv_nmos w=1u l=0.45u ng=1         ; low threshold, fast turn-off
 xmip cn rst vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1       ; about 4 uA, sets the turn-on delay
 

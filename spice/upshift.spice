@@ -13,10 +13,10 @@ xl2 lb in vdda vdda sg13_hv_pmos w=1.5u l=1.5u ng=1 ; gm/ID 0.9 at 50 uA fightin
 xp2 nb na lb vdda sg13_hv_pmos w=1.5u l=0.4u ng=1 ; gm/ID 1.2 at 50 uA fighting, L min
 
 * OUTPUT INVERTERS
-xon out nb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; gm/ID 0.7 at 0.29 mA peak, L min
-xop out nb vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 ; gm/ID 0.5 at 0.41 mA peak, L min
-xobn outb na vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; gm/ID 0.7 at 0.29 mA peak, L min
-xobp outb na vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 ; gm/ID 0.5 at 0.41 mA peak, L min
+xon out nb vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; output inverter, drives 20 to 50 fF of switch gates
+xop out nb vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 ; output inverter, drives 20 to 50 fF of switch gates
+xobn outb na vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; output inverter, drives 20 to 50 fF of switch gates
+xobp outb na vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 ; output inverter, drives 20 to 50 fF of switch gates
 
 * WIRE LOADS
 xwna na vss cparasitic c=2f

@@ -10,7 +10,7 @@ decision. Every device is sized from the project's own gm/ID tables.
 
 ```
  vin --[sample_hold]-- vhold ------------------------------------ inn
-           |  \-- vpin (tracks vin, then the ramp) -------------- inp [preamp]--[latch]--q--[downshift]-- comp
+           |  \-- vpin (tracks vin, parks, joins the ramp) ------ inp [preamp]--[latch]--q--[downshift]-- comp
  vrst --[ramp]-- vramp ----------/            ^ vbpa, vbpca            ^ clk3                         |
  iref --[bias]-- vbp, vbpc (ramp), vbpa, vbpca (preamp)                                               |
  [upshift] x5: clk3, smp3, sel3, rst3, rng3 <-- clk, smp, sel, ramp_rst, c2_on <-- [vicslope_ctrl] <--+
@@ -18,9 +18,11 @@ decision. Every device is sized from the project's own gm/ID tables.
 ```
 
 The preamplifier's ramp input follows the input while the sample-and-hold tracks, so the pair is in
-the same state at the hold instant and at the crossing. One clock after the hold it moves to the ramp,
-and the ramp is released two clocks after that. doc/design_notes.rst gives the reasons for this and
-for the other changes to the first architecture.
+the same state at the hold instant and at the crossing. One clock after the hold it is parked at 0 V,
+and a few ns after the ramp's release it joins the ramp, so the pair's gate charge is the same offset for
+every input. doc/design_notes.rst gives the reasons for this and for the other changes to the first
+architecture. The preamp, latch and down-shifter are drawn (layout/draw.py, pictures in doc/) and
+simulated from their extracted layouts everywhere; the other blocks are schematics.
 
 ## Results
 
