@@ -39,7 +39,7 @@ save vh vr vin
 * crossing and the ramp's reset level.
 foreach v 0.2005 0.215 0.25 0.3 0.45 0.7
   alter vin dc = $v
-  tran 1n 12u 0 20n
+  tran 1n 13u 0 20n
   meas tran held find v(vh) at=285n
   meas tran start find v(vr) at=309n
   meas tran tc when v(vr)=v(vh) td=312n cross=1

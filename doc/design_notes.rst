@@ -181,14 +181,20 @@ The bench first took the ramp's lowest point after release as its start. On the 
 on C1 first and spreads to C2 through its switch, so that point lies 7 to 14 LSB below the line that the
 ramp then follows, and the figure read far too well. It now counts clocks, which is what the logic counts.
 
-Most of the offset is the preamp's. Its input-referred offset alone is 3.0 mV sigma at tt (20 mismatch
-samples of a DC sweep of the schematic), and 2.8 mV with ideal resistors in place of the rppd loads, so
-the pair's threshold mismatch dominates. Halving it would take four times the pair's gate area, with four
-times the gate charge of A1 and the input capacitance on the ramp. We enlarged the pedestal instead. The
-kick capacitor is now 8 um square (64 um2), and ten mismatch samples at tt give 35 clocks on
-average and 10.2 clocks at the mean less 3 sigma (signoff sim of trip). The project row trip_headroom
-holds the mean less 3 sigma of ten samples to at least 2 clocks at ss_cold and ff_hot in CI, since a trip
-on the first clock reads as the lowest code. The larger pedestal takes about 18 more clocks of the window.
+On the schematic most of that offset was the preamp's: 3.0 mV sigma at tt from 20 mismatch samples of a
+DC sweep of the preamp alone, and 2.8 mV with ideal resistors in place of the rppd loads. The same sweep
+on the extracted preamp gives 0.79 mV. The schematic writes each half of the pair as one device of 25
+fingers, which draws its threshold mismatch as if the device were one finger of 10 by 0.45 um, while the
+extracted netlist has 25 separate fingers that each draw their own. The extracted figure is the one that
+follows the area law. Mismatch figures taken on a schematic with multi-finger devices therefore read too
+high here, and the trip and conversion runs with mismatch are taken with the comparator extracted.
+
+Before this was found the kick capacitor was enlarged to 8 um square (64 um2). Ten mismatch samples at
+tt, still on the schematic, then gave 35 clocks on average and 10.2 clocks at the mean less 3 sigma
+(signoff sim of trip). We kept it, because it costs about 18 clocks of a window that keeps its margin at
+full scale (see the runs outside CI below), and it covers the offset with room to spare. The project row
+trip_headroom holds the mean less 3 sigma of ten samples to at least 2 clocks at ss_cold and ff_hot in
+CI, since a trip on the first clock reads as the lowest code.
 
 Noise with the real source impedance
 ------------------------------------
