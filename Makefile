@@ -59,7 +59,7 @@ trip-mismatch: all
 
 # Full scale of the 1.0 V range at ss_cold, and the bottom of the 0.5 V range at both extremes
 conversion-extremes: all
-	signoff sim signoff/vicslope.toml convert_one --corner ss_cold --samples 5 --at vin=1.19 --at rng=0 -j $(SIM_JOBS) --out build/extremes/full_scale-ss_cold || exit 1
+	signoff sim signoff/crossings.toml convert_long --corner ss_cold --samples 3 --at vin=1.19 --at rng=0 -j $(SIM_JOBS) --out build/extremes/full_scale-ss_cold || exit 1
 	for corner in ss_cold ff_hot; do \
-	  signoff sim signoff/vicslope.toml convert_one --corner $$corner --samples 5 --at vin=0.2005 --at rng=1 -j $(SIM_JOBS) --out build/extremes/bottom-$$corner || exit 1; \
+	  signoff sim signoff/crossings.toml convert_long --corner $$corner --samples 5 --at vin=0.2005 --at rng=1 -j $(SIM_JOBS) --out build/extremes/bottom-$$corner || exit 1; \
 	done

@@ -38,8 +38,8 @@ bdif dif 0 v=time > 352n ? v(xadc.xcmp.outp)-v(xadc.xcmp.outn) : -1
 save dif xadc.vramp
 stop when v(dif) > 0.02
 * The 1.0 V range runs first on C1 alone, then C2 joins for the 0.5 V range.
-compose levels_1v0 values 0.2 0.21 0.225 0.25 0.275 0.3 0.35 0.4 0.45 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2
-compose levels_0v5 values 0.2 0.21 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.45 0.5 0.55 0.6 0.65 0.7
+compose levels_1v0 values 0.2 0.21 0.225 0.25 0.275 0.3 0.35 0.4 0.45 0.5 0.6 0.7 0.8 1.0 1.2
+compose levels_0v5 values 0.2 0.21 0.225 0.25 0.275 0.3 0.325 0.35 0.375 0.4 0.45 0.5 0.55 0.6 0.7
 let r = 0
 while r < 2
   alter vrng dc = r

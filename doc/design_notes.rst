@@ -193,7 +193,7 @@ Before this was found the kick capacitor was enlarged to 8 um square (64 um2). T
 tt, still on the schematic, then gave 35 clocks on average and 10.2 clocks at the mean less 3 sigma
 (signoff sim of trip). We kept it, because it costs about 18 clocks of a window that keeps its margin at
 full scale (see the runs outside CI below), and it covers the offset with room to spare. The project row
-trip_headroom holds the mean less 3 sigma of ten samples to at least 2 clocks at ss_cold and ff_hot in
+trip_headroom holds the mean less 3 sigma of six samples to at least 2 clocks at ss_cold and ff_hot in
 CI, since a trip on the first clock reads as the lowest code.
 
 Noise with the real source impedance

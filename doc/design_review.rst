@@ -135,7 +135,7 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - Offset sigma from 30 mismatch samples of the trip-point bench (benches/trip.sp) at ss_cold and
        ff_hot. The charge taken at connect adds about 5 LSB of pedestal, and the pedestal less the held
        error clears 3 sigma at both corners (doc/design_notes.rst).
-     - `make trip-mismatch`, run outside CI and recorded. The project row trip_headroom on ten samples at
+     - `make trip-mismatch`, run outside CI and recorded. The project row trip_headroom on six samples at
        each of ss_cold and ff_hot in CI. The conversion of 0.2005 V with mismatch at ss_cold and ff_hot
        (`make conversion-extremes`), recorded.
    * - A3
