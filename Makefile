@@ -45,12 +45,15 @@ signoff: all
 # RUNS OUTSIDE CI
 # Each takes CPU-hours; the figures are recorded in doc/design_notes.rst.
 SIM_JOBS ?= 2
+# Every bench runs even when one misses, and the target fails at the end if any did.
 crossings: all
+	status=0; \
 	for bench in noise trip coupling range_change delay ramp latch downshift upshift; do \
 	  for corner in ss_cold_x ff_hot_x; do \
-	    signoff sim signoff/crossings.toml $$bench --corner $$corner -j $(SIM_JOBS) --out build/crossings/$$bench-$$corner || exit 1; \
+	    signoff sim signoff/crossings.toml $$bench --corner $$corner -j $(SIM_JOBS) --out build/crossings/$$bench-$$corner || status=1; \
 	  done; \
-	done
+	done; \
+	exit $$status
 
 trip-mismatch: all
 	for corner in ss_cold ff_hot; do \
