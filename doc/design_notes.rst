@@ -208,6 +208,38 @@ first cut tied both inputs to the common mode through 1 TOhm, and at 125 C the h
 pulled the held node 175 mV away and steered the pair (gain -7 dB). They are tied through a noiseless 100
 MOhm now, whose corner lies below the band.
 
+Runs outside CI
+---------------
+
+These runs take CPU-hours, so they are make targets rather than CI rows. Each was run once on this
+design, with the preamp, latch and down-shifter extracted and the other blocks as schematics.
+
+Trip point with mismatch (`make trip-mismatch`, 30 samples a corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - clocks to the trip, mean and sigma
+     - fewest clocks
+     - mean less 3 sigma
+     - offset sigma
+     - pedestal less held error
+   * - ss_cold
+     - 34.0, 2.6
+     - 28
+     - 26.3
+     - 2.2 LSB (1.1 mV)
+     - 33.9 clocks
+   * - ff_hot
+     - 32.3, 2.7
+     - 26
+     - 24.1
+     - 2.9 LSB (1.4 mV)
+     - 32.3 clocks
+
+The pedestal less the held error clears 3 sigma of the offset by 27 clocks at ss_cold and 23 at ff_hot.
+
 Whole-circuit start
 -------------------
 
