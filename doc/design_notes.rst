@@ -240,6 +240,62 @@ Trip point with mismatch (`make trip-mismatch`, 30 samples a corner):
 
 The pedestal less the held error clears 3 sigma of the offset by 27 clocks at ss_cold and 23 at ff_hot.
 
+Conversion of 0.2005 V on the 0.5 V range with five mismatch samples (`make conversion-extremes`):
+
+- ss_cold: codes 37, 38, 37, 40 and 37.
+- ff_hot: codes 34, 34, 39 and 34. The third sample stopped at 65 ns, before its conversion began, with
+  ngspice's "timestep too small" at the logic's done output, and gave no code. The same deck with
+  `.option rshunt=1e12` added, run by hand from that sample's folder, passed that point and read SAMPLE3.
+
+The lowest possible code is 3, so every sample that converted kept 31 to 37 codes of headroom.
+
+Full-scale conversion of 1.19 V on the 1.0 V range at ss_cold with three mismatch samples (same target):
+FULLSCALE. Each took over half an hour of CPU, so this target uses a bench of its own (convert_long in
+signoff/crossings.toml) with a two-hour limit.
+
+Each block's shortest bench at the specification's crossings (`make crossings`, corners ss_cold_x with
+ss transistors at -40 C, 3.0 V and rppd and cap_cmim bcs, and ff_hot_x with ff transistors at 125 C,
+3.0 V and rppd and cap_cmim wcs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (blocks)
+     - ss_cold_x
+     - ff_hot_x
+   * - noise (bias, sample-and-hold, ramp bank, preamp)
+     - 100.5 uV rms at 125 C, over the 100 uV stretch target, under the 150 uV limit
+     - 83.0 uV rms at 125 C
+   * - trip (whole analog chain), 10 mismatch samples
+     - 24.1 clocks at the mean less 3 sigma
+     - 27.5 clocks at the mean less 3 sigma
+   * - coupling (sample-and-hold, ramp, preamp)
+     - k -0.13%, curvature 0.012 LSB
+     - k -0.06%, curvature 0.064 LSB
+   * - range_change (ramp, preamp)
+     - 0.28 LSB
+     - 0.22 LSB
+   * - delay (preamp, latch), -40 and 125 C
+     - 3.20 to 3.37 ns, variation 0.045 ns, no late decision
+     - 4.44 to 4.71 ns, variation 0.081 ns, no late decision
+   * - ramp (crossing bench), -40 and 125 C
+     - INL 0.054 and 0.068 LSB
+     - INL 0.065 and 0.092 LSB
+   * - latch block bench
+     - 1 mV decided both ways, at most 2.39 ns
+     - 1 mV decided both ways, at most 2.97 ns
+   * - downshift block bench
+     - 0.64 ns
+     - 0.25 ns
+   * - upshift block bench
+     - pull-down ratio 8.5
+     - pull-down ratio 29
+
+The coupling run at ff_hot_x first found no crossing at 0.7 V. With the larger pedestal and cap wcs that
+crossing comes after 12 us, the deck's end, so the deck now runs to 13 us. The same would have failed
+the coupling rows at ss_cold in CI. Nothing else missed a row at these crossings; the noise figure at
+ss_cold_x exceeds only the stretch target, which gates nothing.
+
 Whole-circuit start
 -------------------
 

@@ -29,14 +29,15 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - high
      - 1280-clock window counted three clocks past, ovf with code 2047, ramp mirror of 72 um2 per side,
        iref shunt of 1 GOhm in benches.
-     - Logic tests (tests/test_ctrl.py: last window clock and the first clock past it). The full-scale
-       conversion at ss_cold with mismatch is not run yet.
+     - Logic tests (tests/test_ctrl.py: last window clock and the first clock past it). The conversion
+       of 1.19 V at ss_cold with three mismatch samples (`make conversion-extremes`), run outside CI and
+       recorded in doc/design_notes.rst.
    * - R3
      - ff_hot, 1.0 V range, ramp near 0.2 V: with 8 kOhm loads the steered drain leaves saturation and the
        pair's gate loads the ramp with about 0.25 pF for the first 85 mV.
      - high
-     - 5.2 kOhm loads, fully steered drop 0.47 V at ff_hot. The ramp bench holds the other preamp input
-       above the ramp top.
+     - 5.2 kOhm loads, fully steered drop 0.47 V at ff_hot. The ramp bench takes the crossings with the
+       preamp against a floating held input (see A1).
      - ramp_inl_1v0 and ramp_inl_0v5 at both temperatures.
    * - R4
      - ss, -40 C, vddd 1.08 V, vdda 3.6 V: the up-shifter's NMOS cannot overcome a cross-coupled PMOS of
@@ -85,11 +86,11 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - 0.5 V range with mismatch, input at 0.201 V: with 1.1 mV of offset sigma, inputs below 0.2 V plus
        3.3 mV decide on the first clock and about 7 codes collapse.
      - medium
-     - Ramp starts below VRST through a defined negative pedestal (kick capacitor on the reset gate),
-       sized here for the measured offset of about 5 LSB sigma.
-     - convert_one at 0.2 V on the 0.5 V range, five mismatch samples at tt, run outside CI: codes 15 to
-       26, the lowest possible being 3 (after the pedestal was raised to 13 to 19 LSB). Not run at the
-       other corners yet.
+     - Ramp starts below VRST through a defined negative pedestal (kick capacitor on the reset gate and
+       the preamp's gate charge at connect), about 32 to 34 clocks (see A2).
+     - The trip-point bench with 30 mismatch samples at ss_cold and ff_hot (`make trip-mismatch`) and
+       the conversion of 0.2005 V with five mismatch samples at each (`make conversion-extremes`), run
+       outside CI and recorded in doc/design_notes.rst. The project row trip_headroom in CI.
    * - S1
      - 0.5 V range, gain 4: the held-side drain rises 0.25 V by the crossing, lifting the held level by up
        to 2.6 LSB for inputs far from VRST and not at all near it, a saturating curve of about 1.4 LSB of
