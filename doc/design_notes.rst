@@ -245,7 +245,7 @@ Conversion of 0.2005 V on the 0.5 V range with five mismatch samples (`make conv
 - ss_cold: codes 37, 38, 37, 40 and 37.
 - ff_hot: codes 34, 34, 39 and 34. The third sample stopped at 65 ns, before its conversion began, with
   ngspice's "timestep too small" at the logic's done output, and gave no code. The same deck with
-  `.option rshunt=1e12` added, run by hand from that sample's folder, passed that point and read SAMPLE3.
+  `.option rshunt=1e12` added, run by hand from that sample's folder, passed that point and read code 36.
 
 The lowest possible code is 3, so every sample that converted kept 31 to 37 codes of headroom.
 
