@@ -1,9 +1,9 @@
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all gmid gmid-plot rtl layout test signoff convert clean crossings trip-mismatch conversion-extremes
+.PHONY: all gmid gmid-plot rtl layout merged test signoff convert clean crossings trip-mismatch conversion-extremes
 
-all: gmid rtl layout
+all: gmid rtl layout merged
 
 # GM/ID TABLES
 gmid:
@@ -21,6 +21,11 @@ clean:
 # DRAWN BLOCKS
 layout:
 	$(PYTHON) layout/draw.py all
+
+# The preamp's extraction with its parallel fingers merged, which the converter's benches simulate
+merged: layout
+	signoff extract signoff/preamp.toml preamp
+	$(PYTHON) tools/merge_fingers.py build/extracted/preamp.spice build/merged/preamp.spice
 
 .PHONY: rules
 rules: layout

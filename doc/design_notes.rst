@@ -208,6 +208,21 @@ first cut tied both inputs to the common mode through 1 TOhm, and at 125 C the h
 pulled the held node 175 mV away and steered the pair (gain -7 dB). They are tied through a noiseless 100
 MOhm now, whose corner lies below the band.
 
+Extracted preamp in the converter's benches
+-------------------------------------------
+
+With the preamp extracted as Magic writes it, 72 fingers each as its own device, the first CI run took
+11 to 13 minutes for each whole-circuit conversion deck, against about 5 before, and one of the five
+mismatch samples of convert_0v5 at ff_hot stopped at 65 ns with ngspice's "timestep too small" at the
+logic's done output. The converter's configuration now simulates the preamp from its extraction with the
+parallel fingers of each device merged into one device of many fingers (tools/merge_fingers.py, make
+merged). Every capacitance, and each device's total width and diffusion, stay as extracted. The same
+sample then runs past 65 ns, with or without `.option rshunt=1e12`, run by hand from its folder. Note
+that the merged pair draws its mismatch as one device again, so the converter's rows with mismatch see
+the larger schematic offset of the pair (about 3 mV sigma), not the extracted 0.79 mV. The trip-point
+runs recorded below were taken on the unmerged extraction. The analog configuration of the preamp
+itself still simulates Magic's netlist as it is.
+
 Runs outside CI
 ---------------
 
