@@ -223,6 +223,12 @@ the larger schematic offset of the pair (about 3 mV sigma), not the extracted 0.
 runs recorded below were taken on the unmerged extraction. The analog configuration of the preamp
 itself still simulates Magic's netlist as it is.
 
+The merged netlist did not cure the stop: in the next CI run the same sample (convert_0v5, ff_hot,
+sample 3) stopped at 1.055 us, on the clock edge that ends its first conversion, again with "timestep too
+small" at done. The deck ran through with a step limit of 0.05 ns, and also with 0.5 ns instead of 1 ns,
+where it read codes 67, 133 and 228 in 7.2 CPU-minutes, no slower than the other samples. The
+conversion decks now limit the step to 0.5 ns. Adding `.option rshunt=1e12` did not help there.
+
 Runs outside CI
 ---------------
 

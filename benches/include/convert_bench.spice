@@ -54,7 +54,8 @@ xadc vin vrst iref clk smp sel ramp_rst c2_on comp vdda vddd 0 vicslope
 .ic v(vdda)={vdd} v(vddd)={vddd} v(vin)={vin1} v(vrst)=0.2
 .ic v(xadc.vramp)=0.2 v(xadc.vhold)={vin1} v(xadc.vpin)={vin1} v(xadc.xramp.c2b)=0
 .ic v(xadc.xcmp.q)=0 v(xadc.xcmp.qb)={vdd}
-.tran 0.2n {tstop} 0 1n uic
+* A 1 ns step limit let one mismatch sample at ff_hot stop with "timestep too small" on a clock edge.
+.tran 0.2n {tstop} 0 0.5n uic
 
 .control
 save last done ovf code0 code1 code2 code3 code4 code5 code6 code7 code8 code9 code10 vdda_s vddd_s

@@ -80,25 +80,33 @@ CI took 22 minutes on 8 cores in that run:
 logic running in Icarus through ngspice's d_cosim, and prints its raw code (`RANGE=0` is the 1.0 V range,
 `RANGE=1` the 0.5 V range). It takes about 5 to 15 CPU-minutes, depending on the code.
 
-`bash .ci/run` runs the tests: it installs what it uses, builds the gm/ID tables and the logic, runs
-pytest, runs `signoff run signoff/vicslope.toml` over every corner, and prints signoff/pending.
-`make test` runs pytest alone.
+`bash .ci/run` runs the tests: it installs what it uses, builds the gm/ID tables, the logic and the
+layouts, runs pytest and the own rule measure (`make rules`), runs `signoff run` on
+signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml over every corner, and prints
+signoff/pending. `make test` runs pytest alone.
+
+The runs outside CI are make targets, each of CPU-hours, whose results are recorded in
+doc/design_notes.rst: `make crossings` (each block's shortest bench at the specification's crossings),
+`make trip-mismatch` (the trip point with 30 mismatch samples at ss_cold and ff_hot) and
+`make conversion-extremes` (full scale at ss_cold and 0.2005 V at ss_cold and ff_hot, with mismatch).
 
 ## Tools
 
 The project needs `signoff`, the sign-off command of this flow. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on signoff/pending. It also needs
-ngspice 45 with d_cosim and Icarus 13 (ivlng), Yosys with read_slang, OpenSTA, and the IHP SG13G2 kit
-in `$PDK_ROOT`. Python 3.11 with numpy, matplotlib and pytest is installed from PyPI by .ci/run.
+ngspice 45 with d_cosim and Icarus 13 (ivlng), Yosys with read_slang, OpenSTA, KLayout (the kit's
+PCells), and the IHP SG13G2 kit in `$PDK_ROOT`. Python 3.11 with numpy, matplotlib, pytest and gdstk is
+installed from PyPI by .ci/run.
 
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
 | spice/ | one hand-written subcircuit a block, comparator.spice and vicslope.spice above them |
+| layout/ | draw.py, which draws the preamp, latch and down-shifter from the kit's PCells, and rules.py, the own measure of LU.b and the wide-line spaces |
 | benches/ | ngspice decks of the sign-off benches, and benches/blocks/ with each block's shortest bench |
 | rtl/, tb/ | control logic and its testbench |
-| tools/ | gm/ID tables, measurements, bench post-processing, logic power |
-| signoff/ | configuration, the locked limits copy, pending |
-| doc/ | design review, design notes, gm/ID curves |
-| tests/ | pytest |
+| tools/ | gm/ID tables, measurements, bench post-processing, logic power, finger merging, layout pictures |
+| signoff/ | configurations of the converter and of the preamp, latch and down-shifter, the crossings, the locked limits copy, pending |
+| doc/ | design review, design notes, gm/ID curves, layout pictures |
+| tests/ | pytest, and the planted faults in tests/faults/ |
