@@ -22,57 +22,74 @@ the same state at the hold instant and at the crossing. One clock after the hold
 and a few ns after the ramp's release it joins the ramp, so the pair's gate charge is the same offset for
 every input. doc/design_notes.rst gives the reasons for this and for the other changes to the first
 architecture. The preamp, latch and down-shifter are drawn (layout/draw.py, pictures in doc/) and
-simulated from their extracted layouts everywhere; the other blocks are schematics.
+simulated from their extracted layouts, the preamp's with its parallel fingers merged in the converter's
+benches. The bias, sample-and-hold, ramp and up-shifters are not drawn and are simulated as schematics.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) in the clean-clone run of `bash .ci/run`
-on 2026-12-25 at commit a1942cd, 8 cores. Its verdict is SIGNOFF OPEN: 13 of 23 spec items met, and
-the other 10 are the rows whose parts are not built yet, each listed in signoff/pending.
+All figures are from the clean-clone run of `bash .ci/run` on 2026-12-25 at commit 014a43b, 8 cores,
+which exited 0. signoff/preamp.toml, latch.toml and downshift.toml ended in SIGNOFF PASS, with DRC
+clean and LVS matched. signoff/vicslope.toml ended in SIGNOFF OPEN: 13 of 23 spec items met, and the
+other 10 are the rows whose parts are not built yet, each listed in signoff/pending.
 
-| row | limit | worst | where |
-| --- | --- | --- | --- |
-| convert_1v0_typ, middle code after two-point correction | 2 LSB | 0.06 LSB | tt |
-| convert_0v5_typ, middle code after two-point correction | 2 LSB | 0.29 LSB | tt |
-| convert_0v5_corners, five mismatch samples | 3 LSB | 0.69 LSB | tt sample 2 |
-| convert_0v5_mismatch_corners (own row), five samples each | 3 LSB | 0.47 LSB | ss_cold sample 1 |
-| noise, estimate from .noise with hold kT/C | 150 uV rms | 74.2 uV rms | ff_hot, 125 C |
-| noise_stretch | 100 uV rms | 74.2 uV rms | ff_hot, 125 C |
-| delay_variation | 3 ns | 0.073 ns | ss_cold, -40 C |
-| delay_variation_stretch | 1.5 ns | 0.073 ns | ss_cold, -40 C |
-| ramp_inl_1v0 | 0.5 LSB | 0.21 LSB | ss_cold, 125 C |
-| ramp_inl_0v5 | 0.5 LSB | 0.04 LSB | ss_cold, -40 C |
-| power, total | 2.2 mW | 0.92 mW | tt |
-| held_node_k (own row) | 1% | -0.12% | tt |
-| held_node_curvature (own row) | 0.25 LSB | 0.10 LSB | ff_hot |
-| ramp_range_change (own row) | 1 LSB | 0.78 LSB | ff_hot |
-| delay_late_decisions (own row) | 0 | 0 | every corner |
-| density_inl/dnl_1v0 and _0v5, model_agreement | | not built | |
-| logic_bench, logic_reset, flow_slack_slow/fast, flow_route_violations | | not built | |
+In the converter's rows the comparator is extracted (the preamp with its parallel fingers merged, the
+latch and down-shifter as Magic writes them) and the bias, sample-and-hold, ramp and up-shifters are
+schematics; signoff therefore calls these figures "on the schematic". The three block rows are on the
+extracted block alone.
+
+| row | netlist | limit | worst | where |
+| --- | --- | --- | --- | --- |
+| convert_1v0_typ, middle code after two-point correction | comparator extracted | 2 LSB | 0.06 LSB | tt |
+| convert_0v5_typ, middle code after two-point correction | comparator extracted | 2 LSB | 0.29 LSB | tt |
+| convert_0v5_corners, five mismatch samples at each corner | comparator extracted | 3 LSB | 0.79 LSB | ss_cold sample 4 |
+| noise, from .noise with hold and ramp kT/C | comparator extracted | 150 uV rms | 103.5 uV rms | ff_hot, 125 C |
+| noise_stretch | comparator extracted | 100 uV rms | 103.5 uV rms, missed | ff_hot, 125 C |
+| delay_variation | comparator extracted | 3 ns | 0.078 ns | ss_cold, -40 C |
+| delay_variation_stretch | comparator extracted | 1.5 ns | 0.078 ns | ss_cold, -40 C |
+| ramp_inl_1v0, at the crossings | comparator extracted | 0.5 LSB | 0.087 LSB | ff_hot, 125 C |
+| ramp_inl_0v5, at the crossings | comparator extracted | 0.5 LSB | 0.133 LSB | ff_hot, 125 C |
+| power, total | comparator extracted | 2.2 mW | 1.03 mW | tt |
+| preamp_noise (signoff/preamp.toml) | preamp extracted | 150 uV rms | 79.5 uV rms | ff_hot, 125 C |
+| latch_decision (signoff/latch.toml) | latch extracted | 5 ns | 3.67 ns | ss_cold, 125 C |
+| downshift_delay (signoff/downshift.toml) | down-shifter extracted | 2 ns | 0.65 ns | ss_cold, -40 C |
+| held_node_k (own row) | comparator extracted | 1% | -0.12% | tt |
+| held_node_curvature (own row) | comparator extracted | 0.25 LSB | 0.10 LSB | ff_hot |
+| trip_headroom (own row), mean less 3 sigma of six samples | comparator extracted | at least 2 clocks | 6.95 clocks | ff_hot |
+| ramp_range_change (own row) | comparator extracted | 1 LSB | 0.42 LSB | ff_hot |
+| delay_late_decisions (own row) | comparator extracted | 0 | 0 | every corner |
+| density_inl/dnl_1v0 and _0v5, model_agreement | | | not built | |
+| logic_bench, logic_reset, flow_slack_slow/fast, flow_route_violations | | | not built | |
+
+The crossing bench also prints the ramp's start shift over the inputs of 0.45 V and above, at most
+0.018 LSB in that run. Both planted faults were caught: hold capacitor units written at a tenth of their side fail
+the noise row, and the down-shifter drawn without its mid stub fails LVS.
 
 At tt the conversions read these raw codes, with offset and gain error taken before the two-point
 correction:
 
 | range | inputs (V) | codes | offset | gain error |
 | --- | --- | --- | --- | --- |
-| 1.0 V | 0.23, 0.30, 0.40 | 50, 125, 232 | 17.9 LSB | +4.6% |
-| 0.5 V | 0.215, 0.25, 0.30 | 47, 120, 225 | 15.6 LSB | +2.3% |
+| 1.0 V | 0.23, 0.30, 0.40 | 67, 140, 245 | 37.9 LSB | +4.6% |
+| 0.5 V | 0.215, 0.25, 0.30 | 70, 145, 252 | 35.6 LSB | +2.3% |
 
-The middle-code error carries up to about one LSB of quantization from three raw codes: the 1.0 V
-figure was 0.45 LSB in the previous run, before the wire loads between blocks were added, with the
-top code one lower (231). The offset is the ramp's start pedestal (13 to 19 LSB), less the held-input error, plus the logic's
-latency of three clocks. Power at tt splits into 0.73 mW from vdda, 0.005 mW in the boundary standard
-cells and 0.19 mW of logic (OpenSTA with the logic testbench's activity on the RTL's ports and
-registers, so combinational nets count as idle).
+The offset is the ramp's start pedestal (about 35 clocks, from the kick capacitor and the preamp's gate
+charge at connect), less the held-input error, plus the logic's latency of three clocks. Power at tt
+splits into 0.84 mW from vdda, 0.005 mW in the boundary standard cells and 0.19 mW of logic (OpenSTA
+with the logic testbench's activity on the RTL's ports and registers, so combinational nets count as
+idle).
 
-CI took 22 minutes on 8 cores in that run:
+CI took 28 minutes on 8 cores in that run:
 
 | part | time |
 | --- | --- |
 | install | 4 s |
-| build (gm/ID tables, logic) | 2 s |
-| pytest, 116 tests | 3 s |
-| signoff run | 1314 s |
+| build (gm/ID tables, logic, layouts, merged preamp netlist) | 44 s |
+| pytest | 3 s |
+| rules (own LU.b and wide-line measure) | 1 s |
+| signoff run, preamp | 6 s |
+| signoff run, latch | 19 s |
+| signoff run, downshift | 7 s |
+| signoff run, vicslope | 1576 s |
 
 ## Use
 
