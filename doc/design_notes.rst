@@ -270,9 +270,11 @@ Conversion of 0.2005 V on the 0.5 V range with five mismatch samples (`make conv
 
 The lowest possible code is 3, so every sample that converted kept 31 to 37 codes of headroom.
 
-Full-scale conversion of 1.19 V on the 1.0 V range at ss_cold with three mismatch samples (same target):
-FULLSCALE. Each took over half an hour of CPU, so this target uses a bench of its own (convert_long in
-signoff/crossings.toml) with a two-hour limit.
+Full-scale conversion of 1.19 V on the 1.0 V range at ss_cold with three mismatch samples (same target,
+run with the merged preamp netlist and the 0.5 ns step limit): codes 1218, 1213 and 1207, none an
+overflow. The last count is 1282, so 64 to 75 clocks of the window were left. Each run took about 25
+CPU-minutes, over the half-hour limit of convert_one when the machine is loaded, so this target uses a
+bench of its own (convert_long in signoff/crossings.toml) with a two-hour limit.
 
 Each block's shortest bench at the specification's crossings (`make crossings`, corners ss_cold_x with
 ss transistors at -40 C, 3.0 V and rppd and cap_cmim bcs, and ff_hot_x with ff transistors at 125 C,

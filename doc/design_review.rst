@@ -30,8 +30,8 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - 1280-clock window counted three clocks past, ovf with code 2047, ramp mirror of 72 um2 per side,
        iref shunt of 1 GOhm in benches.
      - Logic tests (tests/test_ctrl.py: last window clock and the first clock past it). The conversion
-       of 1.19 V at ss_cold with three mismatch samples (`make conversion-extremes`), run outside CI and
-       recorded in doc/design_notes.rst.
+       of 1.19 V at ss_cold with three mismatch samples (`make conversion-extremes`), run outside CI:
+       codes 1207 to 1218 of a last count of 1282, none an overflow (doc/design_notes.rst).
    * - R3
      - ff_hot, 1.0 V range, ramp near 0.2 V: with 8 kOhm loads the steered drain leaves saturation and the
        pair's gate loads the ramp with about 0.25 pF for the first 85 mV.
