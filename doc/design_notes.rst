@@ -103,7 +103,7 @@ design:
      - 0.36 LSB
      - 0.43 LSB
      - four times the bank area (24 more units, about 41,000 um2 of MIM)
-   * - VRST at 0 V, a 0.2 V lead-in
+   * - VRST at 0 V, so the ramp starts 0.2 V below the lowest input
      - 0.09 LSB
      - 0.10 LSB
      - 0.32 LSB
@@ -119,7 +119,7 @@ by sel and rst, and a connect switch joins it to the ramp a few ns after the res
 connect switch's gate comes from an inverter with a weak 0.5/20 um PMOS, which delays its turn-on by
 2.9 to 3.2 ns after rst passes 0.8 V at tt, ss_cold and ff_hot (probe runs of the crossing deck). The
 pair's whole transition charge, from 0 V to the crossing, then comes from the ramp capacitor for every
-input, which is the lead-in's effect without its clocks. Its share at connect is a fixed negative
+input, as with VRST at 0 V but without its extra clocks. Its share at connect is a fixed negative
 pedestal of vrst x Cgate / C, about 5 LSB in both ranges, since C x LSB is the same in both. A smaller
 input pair with more tail current was not run. It would need about a quarter of the gate area for the
 same charge ratio, which raises the pair's offset twofold and its noise, against a noise figure that

@@ -125,7 +125,7 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - The ramp rows are taken at the crossings (benches/ramp.sp). The pair's ramp input is parked at
        0 V from sel to release and joined to the ramp a few ns after the reset switch is off, so its
        whole transition charge comes from the ramp capacitor for every input and becomes offset.
-       Weighed against four times the ramp current and bank, and a 0.2 V lead-in
+       Weighed against four times the ramp current and bank, and a ramp started 0.2 V below the lowest input
        (doc/design_notes.rst).
      - ramp_inl_1v0 and ramp_inl_0v5 at every corner and at -40 and 125 C. The density rows through the
        model are not built yet.
