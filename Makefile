@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all gmid gmid-plot rtl layout merged test signoff convert clean crossings trip-mismatch conversion-extremes
+.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes
 
 all: gmid rtl layout merged
 
@@ -27,7 +27,6 @@ merged: layout
 	signoff extract signoff/preamp.toml preamp
 	$(PYTHON) tools/merge_fingers.py build/extracted/preamp.spice build/merged/preamp.spice
 
-.PHONY: rules
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/*.gds
 

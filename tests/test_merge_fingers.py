@@ -51,7 +51,8 @@ def test_unequal_fingers_fail(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["", "* nothing here\n", NETLIST.replace("w=10u l=0.45u pre_layout=0\nX3",
-                                                                          "w=ten l=0.45u pre_layout=0\nX3")])
+                                                                          "w=ten l=0.45u pre_layout=0\nX3"),
+                                  NETLIST + NETLIST.replace("pair", "other")])
 def test_missing_or_garbled_netlist_fails(tmp_path, text):
     source = tmp_path / "pair.spice"
     source.write_text(text)

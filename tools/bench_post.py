@@ -78,15 +78,16 @@ CHANGE_LEVELS = [0.3, 0.5, 0.7, 0.9, 1.1]
 
 def range_change(folder):
     data = table(folder / "ramp_wave.txt", 4)
-    slope = (1.1 - 0.3) / (measure.crossing_time(data[:, 0], data[:, 1], 1.1, "rise", after=RAMP_RELEASE)
-                           - measure.crossing_time(data[:, 0], data[:, 1], 0.3, "rise", after=RAMP_RELEASE))
+    fresh = {level: measure.crossing_time(data[:, 0], data[:, 1], level, "rise", after=RAMP_RELEASE) - RAMP_RELEASE
+             for level in CHANGE_LEVELS}
+    low, high = CHANGE_LEVELS[0], CHANGE_LEVELS[-1]
+    slope = (high - low) / (fresh[high] - fresh[low])
 
     # 1.0 V ramp after a 0.5 V range conversion, against a fresh one, in LSB of the 1.0 V range
     worst = 0.0
     for level in CHANGE_LEVELS:
-        fresh = measure.crossing_time(data[:, 0], data[:, 1], level, "rise", after=RAMP_RELEASE) - RAMP_RELEASE
         changed = measure.crossing_time(data[:, 2], data[:, 3], level, "rise", after=CHANGED_RELEASE) - CHANGED_RELEASE
-        worst = max(worst, abs(changed - fresh) * slope * 1024)
+        worst = max(worst, abs(changed - fresh[level]) * slope * 1024)
     return [f"range_change_lsb = {worst:.4g}"]
 
 

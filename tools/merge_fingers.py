@@ -29,7 +29,7 @@ def merge(lines):
             continue
         _, drain, gate, source, bulk, model, params = match.groups()
         values = dict(VALUE.findall(params))
-        if "m" in values or "ng" in values and values["ng"] != "1":
+        if "m" in values or values.get("ng", "1") != "1":
             raise ValueError(f"a device with m or several fingers is already merged: {line.strip()}")
         width, length = number(values["w"]), values["l"]
         key = (model, gate, bulk, frozenset((drain, source)), length)
@@ -72,8 +72,11 @@ def main(argv=None):
     except (OSError, ValueError, KeyError) as error:
         print(f"merge_fingers.py: {error}", file=sys.stderr)
         return 1
-    if not merged or not any(line.startswith(".subckt") for line in rest):
-        print(f"merge_fingers.py: {args.netlist} holds no subcircuit with MOS devices", file=sys.stderr)
+    # Fingers are merged across the whole file, so it must hold exactly one subcircuit.
+    subcircuits = sum(line.startswith(".subckt") for line in rest)
+    if not merged or subcircuits != 1:
+        print(f"merge_fingers.py: {args.netlist} holds {subcircuits} subcircuits, one with MOS devices wanted",
+              file=sys.stderr)
         return 1
 
     # The merged devices follow the .subckt line, and every other line stays as extracted.
