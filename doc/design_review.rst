@@ -45,7 +45,8 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - high
      - Weak cross-coupled PMOS and a pull-down that wins by three times at that crossing.
      - The up-shifter's own bench (benches/blocks/upshift.sp) at ss_cold with vdd of 3.6 V, run outside
-       CI: pull-down ratio 4.15. The convert_0v5 mismatch samples at ss_cold in CI.
+       CI: pull-down ratio 4.15, and 8.5 at the ss_cold_x crossing (`make crossings`). The convert_0v5
+       mismatch samples at ss_cold in CI.
    * - R5
      - ff_hot with cap bcs: full scale spans about 922 raw counts, so a 10-bit remap leaves about 100
        codes unreached.
@@ -66,7 +67,8 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - medium
      - gm/ID taken at 125 C from the project's tables, pole near 50 MHz at tt and under 60 MHz at ff_hot,
        kT/C at cap bcs.
-     - noise and noise_stretch at both temperatures.
+     - noise at both temperatures, met (worst 103.5 uV rms at ff_hot, 125 C). noise_stretch is missed
+       there, against its 100 uV target, and is listed on signoff/pending.
    * - R8
      - Twenty whole-circuit runs and long clocked delay sweeps cost 250 to 290 CPU-minutes.
      - medium
@@ -99,16 +101,17 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - Balanced sampling: the preamp's ramp input tracks vin with the hold, so the pair is in the same
        state at the hold and at the crossing. One clock after the hold the ramp input is parked at 0 V,
        and it joins the ramp after release (see A1).
-     - Coupling bench (held_curvature_lsb 0.01 LSB at tt, against about 2 LSB before the fix). The model's
-       curve and the density rows are not built yet.
+     - Coupling bench (held_curvature_lsb 0.013 LSB at tt and 0.10 LSB at ff_hot, against about 2 LSB
+       before the fix). The model's curve and the density rows are not built yet.
    * - S2
      - Range changed from 1 to 0 after a 0.7 V conversion: C2's bottom plate floats at about -0.5 V after
        reset and leaks into the ramp for microseconds, about 12 LSB low; continuous 1.0 V conversions
        drift with leakage.
      - high
      - C2's switch is closed during tracking in both ranges and opens for the 1.0 V range when smp falls.
-     - Logic tests (c2_on during tracking and at the hold). The ramp bench runs a 1.0 V ramp after a 0.5 V
-       range ramp and holds it to a fresh one (project row ramp_range_change, at most 1 LSB).
+     - Logic tests (c2_on during tracking and at the hold). The range-change bench
+       (benches/range_change.sp) runs a 1.0 V ramp after a 0.5 V range ramp and holds it to a fresh one
+       (project row ramp_range_change, at most 1 LSB).
    * - S3
      - An early-tripping comparator holds comp at 1 through tracking; the synchroniser still holds those
        ones after release and the logic returns a code of 0 to 2 instead of about 6.
@@ -146,7 +149,8 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - The noise bench drives the preamp's ramp input from the 1.0 V range's bank through the
        sample-and-hold's connect switch, at 0.2, 0.7 and 1.2 V, and adds sqrt(kT/C) of the ramp bank,
        measured on the ramp block, as its own term beside the hold's.
-     - noise and noise_stretch at both temperatures.
+     - noise at both temperatures, met (worst 103.5 uV rms at ff_hot, 125 C). noise_stretch is missed
+       there, against its 100 uV target, and is listed on signoff/pending.
    * - A4
      - When sel moved the pair's input from vin to the ramp, its gate charge landed on the ramp, and C2
        recovered through its switch too slowly, so the 0.5 V range started up to 0.4 LSB high in
