@@ -56,9 +56,10 @@ The kick capacitor (2.4 um MIM) and the reset switch first gave a start pedestal
 both ranges (ramp bench, tt). A conversion of 0.2 V on the 0.5 V range with five mismatch samples at tt
 (convert_one bench) then read codes 6, 6, 16, 15 and 13. That is a comparator offset of about 4.9 LSB
 sigma (2.4 mV), more than the 1.1 mV that the first offset budget assumed, so the pedestal covered the offset at
-little more than one sigma. The kick capacitor is now 5 um, which gives 13 to 19 LSB over the corners,
-and the same five samples read 15, 15, 26, 25 and 22 (the lowest possible code is 3). The larger
-pedestal costs about ten codes of a window that has some 250 to spare. Note that C2 sits behind its
+little more than one sigma. The kick capacitor then went to 5 um, which gave 13 to 19 LSB over the
+corners, and the same five samples read 15, 15, 26, 25 and 22 (the lowest possible code is 3). It is 8 um
+now, for the reasons under "Start pedestal against the offset" below. Those offsets were taken on the
+schematic, which overstates the pair's mismatch (see that section). Note that C2 sits behind its
 1.5 kOhm switch at release, so the kick first lands on C1 and spreads to C2 over about 15 ns; the
 pedestal is taken from the ramp line extrapolated back to the release instant.
 
