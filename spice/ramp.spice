@@ -13,8 +13,8 @@ xmr vramp rst vrst vss sg13_hv_nmos w=10u l=0.45u ng=2     ; Ron about 250 Ohm, 
 * START PEDESTAL
 * The falling reset gate kicks vramp down by Cped x vdda / C, with the switch's own charge, and the
 * preamp's gate charge at connect takes about 5 LSB more. In clocks from release it is the same in both
-* ranges, because LSB x C is. It must cover the comparator offset at 3 sigma (about 8 LSB sigma on the
-* 0.5 V range with mismatch) for an input at 0.2 V.
+* ranges, because LSB x C is. It covers the comparator offset at 3 sigma (2.2 to 2.9 LSB sigma on the
+* 0.5 V range, comparator extracted) for an input at 0.2 V, with some 25 clocks to spare.
 xcped rst vramp cap_cmim w=8u l=8u
 
 * C1, FOUR UNITS OF 2.56 PF
