@@ -27,10 +27,11 @@ benches. The bias, sample-and-hold, ramp and up-shifters are not drawn and are s
 
 ## Results
 
-All figures are from the clean-clone run of `bash .ci/run` on 2026-12-25 at commit 014a43b, 8 cores,
+All figures are from the clean-clone run of `bash .ci/run` on 2026-12-25 at commit a73ec1e, 8 cores,
 which exited 0. signoff/preamp.toml, latch.toml and downshift.toml ended in SIGNOFF PASS, with DRC
 clean and LVS matched. signoff/vicslope.toml ended in SIGNOFF OPEN: 13 of 23 spec items met, and the
-other 10 are the rows whose parts are not built yet, each listed in signoff/pending.
+other 10 are the rows whose parts are not built yet, each listed in signoff/pending. The figures equal
+those of the run before it, at 014a43b.
 
 In the converter's rows the comparator is extracted (the preamp with its parallel fingers merged, the
 latch and down-shifter as Magic writes them) and the bias, sample-and-hold, ramp and up-shifters are
@@ -82,14 +83,14 @@ CI took 28 minutes on 8 cores in that run:
 
 | part | time |
 | --- | --- |
-| install | 4 s |
-| build (gm/ID tables, logic, layouts, merged preamp netlist) | 44 s |
-| pytest | 3 s |
-| rules (own LU.b and wide-line measure) | 1 s |
+| install | 3 s |
+| build (gm/ID tables, logic, layouts, merged preamp netlist) | 42 s |
+| pytest | 2 s |
+| rules (own LU.b and wide-line measure) | under 1 s |
 | signoff run, preamp | 6 s |
-| signoff run, latch | 19 s |
-| signoff run, downshift | 7 s |
-| signoff run, vicslope | 1576 s |
+| signoff run, latch | 20 s |
+| signoff run, downshift | 6 s |
+| signoff run, vicslope | 1580 s |
 
 ## Use
 
