@@ -31,6 +31,15 @@ module vicslope_model (
   bit  noise_on = 1'b1;
   longint unsigned random_state;
 
+  // CONVERSION STATE
+  logic smp_before;
+  real  vin_held;
+  int   range_held;
+  int   edges;  // edges since ramp release
+  real  held_v;
+  real  crossing_ns;
+  real  zero_ns;
+
   // FILE READER
   string path;
   int    line_number;
@@ -269,14 +278,6 @@ module vicslope_model (
   endfunction
 
   // HOLD, RAMP AND LATCH
-  logic smp_before;
-  real  vin_held;
-  int   range_held;
-  int   edges;  // edges since ramp release
-  real  held_v;
-  real  crossing_ns;
-  real  zero_ns;
-
   always @(posedge clk) begin
     if (smp_before && !smp) begin
       vin_held   = vin;
