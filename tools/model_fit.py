@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import bench_post  # noqa: E402
+
+PERIOD_NS = 10.0
+RELEASE_NS = 350.0
+BOLTZMANN = 1.380649e-23
+LEVELS_ABOVE = ["spice/comparator.spice", "spice/vicslope.spice"]
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+# BLOCK SIMULATIONS
+# The crossing bench is the ramp rows' own deck, the delay and noise benches those of their rows.
+BLOCKS = {
+    "crossing": "benches/ramp.sp",
+    "held": "benches/model/held.sp",
+    "delay": "benches/delay.sp",
+    "noise": "benches/noise.sp",
+}
+
+# LATCH NOISE ESTIMATE
+# The latch integrates its input pair's current on fp and fn until the second stage turns on, so
+# its input-referred noise is 4kT gamma / (gm T), with gm T = (gm/ID) C V: gm/ID 4 of the pair,
+# about 20 fF on each integrating node (pair drains and overlap, second-stage gate, reset switch)
+# and a turn-on swing of 0.6 V. It is a hand estimate from the latch's sizes, not a simulation.
+LATCH_GM_ID = 4.0
+LATCH_NODE_F = 20e-15
+LATCH_SWING_V = 0.6
+LATCH_GAMMA = 1.0
+
+CROSSING = re.compile(r"^crossing\s+(1v0|0v5)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+HELD = re.compile(r"^held\s+(1v0|0v5)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+GAIN = re.compile(r"^gain_cm\d+_db = (\S+)\s*$", re.MULTILINE)
+TOTAL = re.compile(r"^total_uv = (\S+)\s*$", re.MULTILINE)
+
+
+def spice_init(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set xtrtol=7"]
+    for name in OSDI:
+        if not (osdi / name).is_file():
+            raise RuntimeError(f"no compiled model {osdi / name}")
+        lines.append(f"osdi {osdi / name}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def inline(path):
+    """A project file with its own includes written in, and leaf cells left to the corner's netlist."""
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = (path.parent / words[1]).resolve()
+            if not target.is_file():
+                target = (ROOT / words[1]).resolve()
+            name = target.relative_to(ROOT).as_posix()
+            if name.startswith("spice/") and name not in LEVELS_ABOVE:
+                continue
+            lines += inline(target)
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def compose(deck, header, netlist, params=()):
+    """The deck with the corner's header and cells, and everything it includes written in."""
+    lines = inline(ROOT / deck)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *params, *lines[1:]]) + "\n"
+
+
+def run_spice(run, text, label):
+    """One ngspice run, one thread, in a folder of its own; fails on any error it reports."""
+    run.mkdir(parents=True, exist_ok=True)
+    spice_init(run)
+    (run / "run.sp").write_text(text)
+    environment = dict(os.environ, HOME=str(run))
+    with open(run / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment)
+    log_text = (run / "run.log").read_text()
+    if result.returncode != 0 or re.search(r"^\s*Error", log_text, re.MULTILINE | re.IGNORECASE):
+        raise RuntimeError(f"the {label} simulation failed, see {run / 'run.log'}")
+    return log_text
+
+
+def simulate(name, folder, header, netlist):
+    run_spice(folder / name, compose(BLOCKS[name], header, netlist), name)
+    return folder / name
+
+
+def simulate_all(folder, header, netlist, workers=1):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {name: pool.submit(simulate, name, folder, header, netlist) for name in BLOCKS}
+        return {name: future.result() for name, future in runs.items()}
+
+
+# READING THE BLOCK SIMULATIONS
+
+def _points(pattern, text, label, minimum):
+    points = [[float(value) for value in row[1:]] for row in pattern.findall(text) if row[0] == label]
+    if len(points) < minimum:
+        raise ValueError(f"{len(points)} points on the {label} range, {minimum} wanted")
+    points = np.array(sorted(points))
+    if not np.all(np.isfinite(points)) or np.any(np.diff(points[:, 0]) <= 0):
+        raise ValueError(f"the {label} points are not finite or repeat a level")
+    return points
+
+
+def delays(run):
+    figures = dict(line.split(" = ") for line in bench_post.delay(run))
+    table = []
+    for level in bench_post.DELAY_LEVELS:
+        key = f"delay_{bench_post.tag(level)}_ns"
+        if key not in figures:
+            raise ValueError(f"the delay bench gave no {key}")
+        table.append((float(level), float(figures[key])))
+    return np.array(table)
+
+
+def latch_noise_v(kelvin):
+    return math.sqrt(4 * BOLTZMANN * kelvin * LATCH_GAMMA / (LATCH_GM_ID * LATCH_NODE_F * LATCH_SWING_V))
+
+
+def noise(run, kelvin):
+    text = (run / "run.log").read_text()
+    total, gains = TOTAL.findall(text), GAIN.findall(text)
+    if len(total) != 1 or len(gains) < 3:
+        raise ValueError("the noise bench printed no total_uv or too few gains")
+    gain = 10 ** (min(float(value) for value in gains) / 20)
+    latch_uv = latch_noise_v(kelvin) / gain * 1e6
+    return float(total[0]), latch_uv
+
+
+def fit_range(crossing, held, delay):
+    """Slope, start and residual shape of the ramp as the comparator sees it, from the crossing times.
+
+    The crossing bench times the preamp's zero crossing, which already holds the held-input error
+    and the comparator delay. These are taken back out, so that the model can add them again.
+    """
+    level, tc, _ = crossing.T
+    vh = level + np.interp(level, held[:, 0], held[:, 1])
+    ramp_ns = (tc * 1e9 - RELEASE_NS) - np.interp(vh, delay[:, 0], delay[:, 1])
+    slope = (vh[-1] - vh[0]) / (ramp_ns[-1] - ramp_ns[0])
+    start = vh[0] - slope * ramp_ns[0]
+    shape = ramp_ns - (vh - start) / slope
+    return {"slope_mv_per_ns": slope * 1e3, "start_v": start, "shape": np.column_stack([vh, shape])}
+
+
+def fit(folder, header, netlist, kelvin, workers=1):
+    folder = Path(folder)
+    runs = simulate_all(folder, header, netlist, workers)
+    crossing_log = (runs["crossing"] / "run.log").read_text()
+    held_log = (runs["held"] / "run.log").read_text()
+    delay = delays(runs["delay"])
+    comparator_uv, latch_uv = noise(runs["noise"], kelvin)
+    params = {"noise_uv": math.hypot(comparator_uv, latch_uv), "comparator_uv": comparator_uv,
+              "latch_uv": latch_uv, "delay": delay, "ranges": {}}
+    for label in ("1v0", "0v5"):
+        crossing = _points(CROSSING, crossing_log, label, bench_post.MIN_LEVELS)
+        held = _points(HELD, held_log, label, 6)
+        held[:, 1] -= held[:, 0]
+        params["ranges"][label] = dict(fit_range(crossing, held, delay), held=held)
+    return params
+
+
+def write(params, path):
+    lines = ["# written by tools/model_fit.py from block simulations of one corner",
+             f"period_ns {PERIOD_NS:g}",
+             f"noise_uv {params['noise_uv']:.6g}",
+             "offset_mv 0"]
+    lines += [f"delay {level:.6g} {value:.6g}" for level, value in params["delay"]]
+    for label, block in params["ranges"].items():
+        lines += [f"range {label}",
+                  f"slope_mv_per_ns {block['slope_mv_per_ns']:.8g}",
+                  f"start_v {block['start_v']:.8g}"]
+        lines += [f"shape {level:.8g} {value:.6g}" for level, value in block["shape"]]
+        lines += [f"held {level:.8g} {value:.6g}" for level, value in block["held"]]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def figures(params):
+    lines = [f"model_noise_uv = {params['noise_uv']:.4g}", f"latch_noise_uv = {params['latch_uv']:.4g}"]
+    for label, block in params["ranges"].items():
+        lines.append(f"slope_{label}_mv_per_us = {block['slope_mv_per_ns'] * 1e3:.5g}")
+        lines.append(f"start_{label}_mv = {block['start_v'] * 1e3:.5g}")
+    return lines
+
+
+def signoff_inputs():
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"not set: {' '.join(missing)}")
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+            float(os.environ["SIGNOFF_TEMP"]) + 273.15)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model_fit.py", description="Model parameters from block simulations.")
+    parser.add_argument("--out", default="model.params", help="parameter file, in the run folder")
+    parser.add_argument("--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+    try:
+        folder, header, netlist, kelvin = signoff_inputs()
+        params = fit(folder / "blocks", header, netlist, kelvin, args.jobs)
+        write(params, folder / args.out)
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"model_fit.py: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(figures(params)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
