@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes
+.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes model
 
 all: gmid rtl layout merged
 
@@ -36,6 +36,10 @@ rtl: build/rtl/vicslope_ctrl
 build/rtl/vicslope_ctrl: rtl/vicslope_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# REAL-NUMBER MODEL IN VERILATOR
+model:
+	$(PYTHON) tools/model_run.py --build build/model build
 
 # ONE CONVERSION AT TYPICAL
 VIN ?= 0.45

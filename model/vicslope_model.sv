@@ -46,8 +46,9 @@ module vicslope_model (
   string words[3];
   int    word_count;
 
+  // Character codes stand in for escapes because Icarus reads "\r" as a plain r.
   function automatic bit is_space(input byte character);
-    return character == 8'd32 || (character >= 8'd9 && character <= 8'd13);  // space, tab to CR
+    return character == 8'd32 || (character >= 8'd9 && character <= 8'd13);
   endfunction
 
   function automatic bit is_digit(input byte character);
