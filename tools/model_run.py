@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import fcntl
 import re
 import shutil
 import subprocess
@@ -24,19 +25,25 @@ def build(folder):
     folder = Path(folder).resolve()
     binary = folder / TOP
     newest = max(path.stat().st_mtime for path in SOURCES + [Path(__file__).resolve()])
-    if binary.is_file() and binary.stat().st_mtime > newest:
-        return binary
-
     verilator = shutil.which("verilator")
     if not verilator:
         raise RuntimeError("verilator is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    result = subprocess.run([verilator, *VERILATOR_FLAGS, "-Mdir", str(folder), *map(str, SOURCES)],
-                            capture_output=True, text=True)
-    (folder / "build.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not binary.is_file():
-        raise RuntimeError(f"Verilator build failed, see {folder / 'build.log'}")
-    return binary
+
+    # Benches that run side by side share one build folder, so the build is taken under a lock.
+    with open(folder / "build.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if binary.is_file() and binary.stat().st_mtime > newest:
+            return binary
+        result = subprocess.run([verilator, *VERILATOR_FLAGS, "-Mdir", str(folder), *map(str, SOURCES)],
+                                capture_output=True, text=True)
+        (folder / "build.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or not binary.is_file():
+            raise RuntimeError(f"Verilator build failed, see {folder / 'build.log'}")
+
+        # Verilator leaves the binary alone when a touched source is unchanged, so it is stamped here.
+        binary.touch()
+        return binary
 
 
 def model_arguments(params, range, seed, noise, offset_mv=None):
