@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes model
+.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes flow model
 
 all: gmid rtl layout merged
 
@@ -40,6 +40,11 @@ build/rtl/vicslope_ctrl: rtl/vicslope_ctrl.sv
 # REAL-NUMBER MODEL IN VERILATOR
 model:
 	$(PYTHON) tools/model_run.py --build build/model build
+
+# CONTROL LOGIC THROUGH THE STOCK FLOW
+# The routed netlist and its SPEF stay in build/flow for the logic power.
+flow:
+	$(PYTHON) flow/run.py --dir build/flow
 
 # ONE CONVERSION AT TYPICAL
 VIN ?= 0.45

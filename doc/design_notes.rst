@@ -429,3 +429,12 @@ before they were removed).
   above outp). Extraction gave 41.3 fF of wiring on outp against 36.3 fF on outn, and 38.6 fF on inp against
   33.5 fF on inn. Each pair now lies between two shields (vdda for the inputs, vss for the outputs), and the
   nets of a pair differ by 0.03 fF or less (signoff extract).
+
+Control logic flow
+------------------
+
+The first run of flow/run.py stopped in timing-driven global placement (RSZ-2008 while buffering a pin).
+The SDC gave the outputs a load of 10, meant as 10 fF, but an SDC counts capacitance in the Liberty's
+unit, which is pF on this kit. With 10 pF on every output the floorplan's repair saw -42 ns of setup
+slack at the slow corner. The load is now 0.010 pF. The routed block then met setup and hold with 0.28 ns
+of slack at the slow corner and 0.10 ns at the fast one, with no route violations (make flow).
