@@ -8,8 +8,17 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-LIBERTY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+LIBERTY = CELLS / "lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CELL_MODELS = [CELLS / "verilog/sg13g2_stdcell.v", CELLS / "verilog/sg13g2_udp.v"]
+ROUTED = ROOT / "build/flow/results/ihp-sg13g2/vicslope_ctrl/base"
+SDC = ROOT / "flow/constraint.sdc"
 TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", re.MULTILINE)
+UNANNOTATED = re.compile(r"^unannotated\s+(\d+)\s*$", re.MULTILINE)
+
+# ACTIVITY BENCH
+# Top module, sources and plusargs of the testbench, whose controller instance is dut
+BENCH = ("vicslope_ctrl_tb", ["tb/vicslope_ctrl_tb.sv"], [])
 
 
 def run(command, folder, log):
@@ -20,34 +29,49 @@ def run(command, folder, log):
     return result.stdout
 
 
-def logic_power(folder, liberty=LIBERTY):
-    if not liberty.is_file():
-        raise RuntimeError(f"no Liberty file {liberty}")
+def logic_power(folder, liberty=LIBERTY, routed=ROUTED, bench=BENCH):
+    netlist = routed / "6_final.v"
+    parasitics = routed / "6_final.spef"
+    for path in [liberty, *CELL_MODELS]:
+        if not path.is_file():
+            raise RuntimeError(f"{path} is missing")
+    for path in [netlist, parasitics]:
+        if not path.is_file():
+            raise RuntimeError(f"{path} is missing, run 'make flow' first")
+    top, sources, plusargs = bench
 
-    # SYNTHESIS
-    run(["yosys", "-q", "-p",
-         f"read_slang {ROOT / 'rtl/vicslope_ctrl.sv'}; synth -top vicslope_ctrl; "
-         f"dfflibmap -liberty {liberty}; abc -liberty {liberty}; opt_clean; "
-         "write_verilog -noattr -noexpr vicslope_ctrl.v"], folder, "yosys.log")
+    # GATE-LEVEL SIMULATION
+    # Every level under dut is dumped, because OpenSTA takes activity by cell pin.
+    (folder / "dump.sv").write_text(
+        "`timescale 1ns/1ps\n"
+        "module activity_dump;\n"
+        "  initial begin\n"
+        "    $dumpfile(\"activity.vcd\");\n"
+        f"    $dumpvars(0, {top}.dut);\n"
+        "  end\n"
+        "endmodule\n")
+    run(["iverilog", "-g2012", "-o", "bench", *[str(ROOT / source) for source in sources],
+         "dump.sv", str(netlist), *map(str, CELL_MODELS)], folder, "iverilog.log")
+    output = run(["vvp", "-n", "bench", *plusargs], folder, "vvp.log")
+    if not re.search(r"^failures = 0$", output, re.MULTILINE):
+        raise RuntimeError(f"{top} on the routed netlist did not finish with failures = 0")
 
-    # ACTIVITY FROM THE LOGIC TESTBENCH
-    run(["iverilog", "-g2012", "-o", "tb", str(ROOT / "tb/vicslope_ctrl_tb.sv"),
-         str(ROOT / "tb/vicslope_ctrl_dump.sv"), str(ROOT / "rtl/vicslope_ctrl.sv")], folder, "iverilog.log")
-    bench = run(["vvp", "-n", "tb"], folder, "vvp.log")
-    if not re.search(r"^failures = 0$", bench, re.MULTILINE):
-        raise RuntimeError("the logic testbench did not finish with failures = 0")
-
-    # POWER AT 100 MHZ
+    # POWER AT TYPICAL
     script = folder / "power.tcl"
     script.write_text(
         f"read_liberty {liberty}\n"
-        "read_verilog vicslope_ctrl.v\n"
+        f"read_verilog {netlist}\n"
         "link_design vicslope_ctrl\n"
-        "create_clock -name clk -period 10 [get_ports clk]\n"
-        "read_vcd -scope vicslope_ctrl_tb/dut vicslope_ctrl.vcd\n"
-        "report_power\n"
-        "exit\n")
-    report = run(["sta", "-no_init", "-exit", str(script)], folder, "sta.log")
+        f"read_spef {parasitics}\n"
+        "set ::clock_tree_built 1\n"
+        f"source {SDC}\n"
+        f"read_vcd -scope {top}/dut activity.vcd\n"
+        "report_activity_annotation\n"
+        "report_power\n")
+    report = run(["sta", "-no_init", "-no_splash", "-exit", str(script)], folder, "sta.log")
+    unannotated = UNANNOTATED.search(report)
+    if not unannotated or int(unannotated.group(1)) != 0:
+        raise RuntimeError(f"pins without activity from the bench, see {folder / 'sta.log'}")
     match = TOTAL.search(report)
     if not match:
         raise RuntimeError(f"no Total line in the power report, see {folder / 'sta.log'}")
