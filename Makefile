@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 .PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes flow model
 
-all: gmid rtl layout merged
+all: gmid rtl layout merged model flow
 
 # GM/ID TABLES
 gmid:

@@ -85,6 +85,9 @@ foreach level 0.2 0.7 1.2
   echo "gain_cm{$mv}_db = $&gain_db"
   noise v(outp,outn) vin dec 40 1k 500meg
   let pre_uv = onoise_total/$gain*1e6
+  setplot previous
+  wrdata noise_spectrum_{$mv} onoise_spectrum
+  setplot next
   echo "preamp_cm{$mv}_uv = $&pre_uv"
   if pre_uv > $worst
     set worst = "$&pre_uv"

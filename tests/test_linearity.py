@@ -96,3 +96,25 @@ def test_repeated_code_fails(tmp_path):
     path.write_text("40 300\n41 300\n40 5\n")
     with pytest.raises(ValueError, match="twice"):
         linearity.read_histogram(path)
+
+
+def test_stray_hits_beyond_the_range_take_no_part():
+    # Inputs run 4 LSB past each end of the range, and noise throws a few hits two codes further out.
+    lsb = 1.0 / 1000
+    transitions = 0.1961 + lsb * np.arange(1, 1012)
+    low, high = VMIN - 4 * lsb, VMAX + 4 * lsb
+    inputs = low + (high - low) * (np.arange(300 * 1008) + 0.5) / (300 * 1008)
+    hits = np.bincount(30 + np.searchsorted(transitions, inputs, side="right"), minlength=linearity.CODES)
+    used = np.flatnonzero(hits)
+    hits[used[0] - 2] += 2
+    hits[used[-1] + 2] += 2
+    result = linearity.linearity(hits, VMIN, VMAX, span=(low, high))
+    assert result["inl_max"] < 0.02
+    assert result["dnl_max"] < 0.02
+    assert result["lsb"] == pytest.approx(lsb, rel=1e-3)
+
+
+def test_range_outside_the_span_fails():
+    hits = quantise(ideal(), 30, 300 * 1000)
+    with pytest.raises(ValueError, match="within the input span"):
+        linearity.linearity(hits, VMIN - 0.01, VMAX, span=(VMIN, VMAX))

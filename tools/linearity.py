@@ -33,20 +33,23 @@ def read_histogram(path):
     return hits
 
 
-def linearity(hits, vmin, vmax, hits_per_code=HITS_PER_CODE):
-    """INL and DNL of raw codes from a histogram of inputs spread evenly from vmin to vmax.
+def linearity(hits, vmin, vmax, span=None, hits_per_code=HITS_PER_CODE):
+    """INL and DNL of the raw codes of the range vmin..vmax, from a histogram of inputs spread
+    evenly over span (by default the range itself).
 
-    Transition levels come from the cumulative hits. The LSB and offset are those of the line
-    through the first and last inner transitions, so the end codes, which the input range cuts,
-    take no part.
+    Transition levels come from the cumulative hits. Only codes whose two transitions both lie in
+    the range are judged, so the end codes, which the input span cuts, and stray hits beyond them
+    take no part. The LSB and offset are those of the line through the first and last of those
+    transitions.
     """
+    low, high = span if span is not None else (vmin, vmax)
     hits = np.asarray(hits)
     if hits.ndim != 1 or hits.size != CODES:
         raise ValueError(f"a histogram of {CODES} codes is wanted, got shape {hits.shape}")
     if not np.issubdtype(hits.dtype, np.integer) or np.any(hits < 0):
         raise ValueError("hits must be counts of zero or more")
-    if not vmax > vmin:
-        raise ValueError(f"the input span {vmin} to {vmax} is empty")
+    if not vmax > vmin or low > vmin or high < vmax:
+        raise ValueError(f"the range {vmin} to {vmax} must lie within the input span {low} to {high}")
     if hits[OVERFLOW_CODE] > 0:
         raise ValueError(f"{hits[OVERFLOW_CODE]} conversions overflowed, so the span is not all converted")
 
@@ -54,29 +57,34 @@ def linearity(hits, vmin, vmax, hits_per_code=HITS_PER_CODE):
     if used.size < 4:
         raise ValueError(f"only {used.size} codes were hit")
     first, last = used[0], used[-1]
-    total = hits.sum()
 
-    # Transition into code k, for the inner codes first+1 .. last
+    # Transition into code k, for k = first+1 .. last
     codes = np.arange(first + 1, last + 1)
-    below = np.cumsum(hits)[codes - 1]
-    transition = vmin + (vmax - vmin) * below / total
+    transition = low + (high - low) * np.cumsum(hits)[codes - 1] / hits.sum()
 
-    lsb = (transition[-1] - transition[0]) / (codes[-1] - codes[0])
+    # Codes of the range: both transitions within it
+    lower, upper = transition[:-1], transition[1:]
+    inside = np.flatnonzero((lower >= vmin) & (upper <= vmax))
+    if inside.size < 3 or np.any(np.diff(inside) != 1):
+        raise ValueError("the range holds fewer than three whole codes, or its codes are not contiguous")
+    judged = codes[inside]
+    edges = transition[inside[0]:inside[-1] + 2]
+
+    lsb = (edges[-1] - edges[0]) / judged.size
     if lsb <= 0:
         raise ValueError("the transitions do not rise with the code")
-
-    inner = hits[first + 1:last]
+    inner = hits[judged]
     mean_hits = inner.mean()
     if mean_hits < hits_per_code:
         raise ValueError(f"{mean_hits:.1f} hits a code on average, {hits_per_code} wanted")
 
-    dnl = np.diff(transition) / lsb - 1
-    inl = (transition - transition[0]) / lsb - (codes - codes[0])
+    dnl = np.diff(edges) / lsb - 1
+    inl = (edges[:-1] - edges[0]) / lsb - (judged - judged[0])
     return {
-        "first": int(first + 1),
-        "last": int(last - 1),
+        "first": int(judged[0]),
+        "last": int(judged[-1]),
         "lsb": float(lsb),
-        "offset": float(transition[0]),
+        "offset": float(edges[0]),
         "dnl": dnl,
         "inl": inl,
         "dnl_max": float(np.max(np.abs(dnl))),
@@ -94,7 +102,7 @@ def main(argv=None):
     parser.add_argument("--hits", type=int, default=HITS_PER_CODE, help="least mean hits a code")
     args = parser.parse_args(argv)
     try:
-        result = linearity(read_histogram(args.histogram), args.vmin, args.vmax, args.hits)
+        result = linearity(read_histogram(args.histogram), args.vmin, args.vmax, hits_per_code=args.hits)
     except (OSError, ValueError) as error:
         print(f"linearity.py: {error}", file=sys.stderr)
         return 1

@@ -18,7 +18,8 @@ UNANNOTATED = re.compile(r"^unannotated\s+(\d+)\s*$", re.MULTILINE)
 
 # ACTIVITY BENCH
 # Top module, sources and plusargs of the testbench, whose controller instance is dut
-BENCH = ("vicslope_ctrl_tb", ["tb/vicslope_ctrl_tb.sv"], [])
+BENCH = ("vicslope_logic_tb", ["tb/vicslope_logic_tb.sv", "model/vicslope_model.sv"],
+         [f"+params={ROOT / 'tests/cases/logic_bent.params'}", "+noise=0"])
 
 
 def run(command, folder, log):
