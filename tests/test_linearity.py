@@ -65,11 +65,17 @@ def test_too_few_hits_fail():
         linearity.linearity(hits, VMIN, VMAX)
 
 
-def test_overflow_fails():
+def test_overflow_inside_the_range_reads_as_missing_codes():
+    # The top 50 LSB of the range overflow, so codes from the last count up to 2046 are missing.
     hits = quantise(ideal(), 30, 300 * 1000)
-    hits[linearity.OVERFLOW_CODE] = 1
-    with pytest.raises(ValueError, match="overflowed"):
-        linearity.linearity(hits, VMIN, VMAX)
+    used = np.flatnonzero(hits)
+    top = used[-1] - 50
+    hits[linearity.OVERFLOW_CODE] = hits[top:].sum()
+    hits[top:linearity.OVERFLOW_CODE] = 0
+    result = linearity.linearity(hits, VMIN, VMAX)
+    assert result["missing"] == linearity.OVERFLOW_CODE - top
+    assert np.min(result["dnl"]) == pytest.approx(-1.0)
+    assert result["inl_max"] > 100
 
 
 @pytest.mark.parametrize("bad", [np.zeros(100, dtype=int), -np.ones(linearity.CODES, dtype=int),

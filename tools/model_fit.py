@@ -16,6 +16,7 @@ import bench_post  # noqa: E402
 
 PERIOD_NS = 10.0
 RELEASE_NS = 350.0
+EARLIEST_CLOCKS = 2
 BOLTZMANN = 1.380649e-23
 LEVELS_ABOVE = ["spice/comparator.spice", "spice/vicslope.spice"]
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -148,7 +149,11 @@ def fit_range(crossing, held, delay):
     The crossing bench times the preamp's zero crossing, which already holds the held-input error
     and the comparator delay. These are taken back out, so that the model can add them again.
     """
-    level, tc, _ = crossing.T
+    # A crossing within two clocks of release is the comparator tripping as the ramp connects, not
+    # the ramp passing the held level, so it tells nothing of the ramp's shape.
+    level, tc, _ = crossing[crossing[:, 1] * 1e9 - RELEASE_NS >= EARLIEST_CLOCKS * PERIOD_NS].T
+    if level.size < 5:
+        raise ValueError(f"only {level.size} crossing levels come later than {EARLIEST_CLOCKS} clocks after release")
     vh = level + np.interp(level, held[:, 0], held[:, 1])
     ramp_ns = (tc * 1e9 - RELEASE_NS) - np.interp(vh, delay[:, 0], delay[:, 1])
     slope = (vh[-1] - vh[0]) / (ramp_ns[-1] - ramp_ns[0])
