@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes flow model
+.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes flow model model-convert
 
 all: gmid rtl layout merged model flow
 
@@ -47,10 +47,21 @@ flow:
 	$(PYTHON) flow/run.py --dir build/flow
 
 # ONE CONVERSION AT TYPICAL
+# On transistors, with the drawn blocks' netlists that the configuration names.
 VIN ?= 0.45
 RANGE ?= 1
-convert: rtl
+convert: rtl merged
 	signoff sim signoff/vicslope.toml convert_one --corner tt --at vin=$(VIN) --at rng=$(RANGE)
+
+# The same on the model, whose parameters come from block simulations at typical made once.
+MODEL_PARAMS = build/model_params/spec/model_fit/tt/model.params
+$(MODEL_PARAMS):
+	$(MAKE) merged
+	rm -rf build/model_params
+	signoff sim signoff/vicslope.toml model_fit --corner tt --out build/model_params
+
+model-convert: model $(MODEL_PARAMS)
+	$(PYTHON) tools/model_run.py convert --params $(MODEL_PARAMS) --vin $(VIN) --range $(RANGE)
 
 signoff: all
 	signoff run signoff/vicslope.toml

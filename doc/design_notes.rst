@@ -438,3 +438,97 @@ The SDC gave the outputs a load of 10, meant as 10 fF, but an SDC counts capacit
 unit, which is pF on this kit. With 10 pF on every output the floorplan's repair saw -42 ns of setup
 slack at the slow corner. The load is now 0.010 pF. The routed block then met setup and hold with 0.28 ns
 of slack at the slow corner and 0.10 ns at the fast one, with no route violations (make flow).
+
+Real-number model
+-----------------
+
+The model (model/vicslope_model.sv) is fitted at each corner by tools/model_fit.py from the crossing
+bench (benches/ramp.sp), the held-error bench (benches/model/held.sp, both ranges, dense near VRST), the
+delay bench and the noise bench, all run on the same netlists in the same bench. The crossing bench
+times the preamp's zero crossing, which already contains the held-input error and the comparator delay.
+The fit takes both back out, puts a straight line through the first and last crossings against the
+held level (the slope and the start level), and keeps what remains as the ramp's shape. The model adds
+the held error and the delay again at its own level, so it returns the crossing bench's times at its
+levels and interpolates between them. The start shift after sel is part of each crossing time and is
+not carried as a term of its own.
+
+- With the first linearity code the density bench read INL of 0.42 and 0.64 LSB and a DNL of 0.59 LSB
+  on the 0.5 V range at tt. The inputs spanned the range exactly, and noise threw two hits into the code
+  beyond the last one, so the cut end code counted as a whole one and tilted the endpoint line. The
+  inputs now run 4 LSB past each end of the range, and only codes whose two transitions lie in the range
+  are judged. The same bench then read 0.097 and 0.112 LSB of INL and 0.088 and 0.121 LSB of DNL
+  (signoff sim of density at tt).
+- A crossing within two clocks of release is the comparator tripping as the ramp connects, not the ramp
+  passing the held level. Such points are left out of the fit, because a line through them bends the
+  model's transfer where the converter has none.
+
+At tt the model and the transistors read the same four codes of the 0.5 V range (46, 140, 558 and 1060
+at 0.205, 0.25, 0.45 and 0.69 V), from a fit of the same corner (signoff sim of the agreement bench's
+conversions and of the fit, tt).
+
+Comparator noise with the latch
+-------------------------------
+
+The noise row follows the specification's estimate, the preamp's .noise over its DC gain with the hold's
+and the ramp's kT/C. The model adds an estimate of the latch's own noise referred through the preamp's
+gain (tools/model_fit.py). The latch integrates its input pair's current on fp and fn until the second
+stage turns on, so its input-referred noise is sqrt(4 kT gamma / (gm T)) with gm T = (gm/ID) C V. With
+gm/ID of 4, 20 fF on each integrating node (pair drains and overlap, the second stage's gate and the
+reset switch in the extracted latch) and a turn-on swing of 0.6 V this is about 0.6 mV at the latch. The
+preamp's gain is only 3 to 4, so the latch adds 104 to 144 uV at the input and the model's comparator
+noise comes to 117 to 159 uV rms over ss_cold and tt (density bench). That is above the 150 uV of the
+specification's main figure, whose estimate leaves the latch out. A quieter latch (larger integrating
+nodes) or more preamp gain would close it, at the cost of the latch's decision time or the preamp's pole.
+The estimate is by hand, and no simulation of the latch's noise was run.
+
+Planted circuit fault
+---------------------
+
+The circuit fault must move a figure of the model through the block simulations, so that the density or
+agreement rows catch it. Several slips a designer could make were tried on copies of the design with
+the crossing bench, which is what the model's shape comes from. The ramp itself proved hard to bend,
+because its 12 um long mirror device alone holds the current to a fraction of a percent:
+
+.. list-table::
+   :header-rows: 1
+
+   * - slip
+     - crossing INL, 1.0 / 0.5 V range
+     - where
+   * - C2 switch at L = 0.45 um
+     - 0.079 / 0.13 LSB
+     - ff_hot, 125 C
+   * - connect inverter's PMOS at L = 0.5 um
+     - 0.058 / 0.071 LSB
+     - tt, 125 C
+   * - connect gated by selb (joins at sel)
+     - 0.43 / 0.36 LSB
+     - tt, 125 C
+   * - kick capacitor 2 um instead of 8 um
+     - 0.052 / 0.040 LSB
+     - tt, 125 C
+   * - ramp cascode gate on vbp
+     - slope 19% low, no 1.2 V crossing in 14 us at 125 C
+     - ss_cold
+   * - ramp cascode gate on vramp
+     - 0.25 / 0.096 LSB
+     - ss_cold, -40 C
+   * - PMOS dummy ten times wide
+     - 0.27 / 0.16 LSB
+     - tt, 125 C
+   * - PMOS hold switch ten times wide
+     - 0.28 / 0.25 LSB
+     - tt, 125 C
+   * - NMOS hold switch at L = 4.5 um
+     - early trip at 0.2 V on the 0.5 V range
+     - tt
+   * - tracking switch of vpin never on
+     - 0.34 / 0.57 LSB
+     - tt, -40 C
+   * - park gated by smpb instead of sel
+     - 1.50 / 0.92 LSB
+     - tt, -40 C
+
+The last is the planted fault (tests/faults/park_on_hold.patch). It moves the park to the hold edge and
+unbalances the pair at the hold instant. The density bench on a patched copy read 1.40 and 1.12 LSB of
+INL at ss_cold.

@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in it, working concrete cases
 by hand, and a second reading added three cases (S1 to S3). The built converter was then read again,
-which added four more (A1 to A4). The table keeps each finding, its fix and what covers it now. "Not run yet" means that no test or run of this project shows the finding closed.
+which added four more (A1 to A4). Fitting the real-number model raised one more (M1). The table keeps each finding, its fix and what covers it now. "Not run yet" means that no test or run of this project shows the finding closed.
 
 .. list-table::
    :header-rows: 1
@@ -21,8 +21,8 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - high
      - Well at vdda, 8 pF hold, and (added here, see S1) balanced sampling of the pair, so the held node
        carries the same charge at the hold and at the crossing.
-     - Coupling bench (project rows held_node_k and held_node_curvature); convert_0v5 rows. The model's
-       agreement row is not built yet.
+     - Coupling bench (project rows held_node_k and held_node_curvature); convert_0v5 rows; model_agreement
+       at every corner, whose model takes the held error at the crossing from the held-error bench.
    * - R2
      - 1.0 V range, ss_cold with cap wcs, 1.2 V input: a 1152-clock window leaves 1.9% of slope margin,
        so about one die in six overflows below full scale.
@@ -52,8 +52,8 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
        codes unreached.
      - high
      - No remap anywhere. Codes stay raw, and linearity uses the two-point LSB and offset.
-     - The logic returns the raw count (tests/test_ctrl.py). density_dnl_1v0 and density_dnl_0v5 are not
-       built yet.
+     - The logic returns the raw count (tests/test_ctrl.py, and the logic bench's reference). density_dnl_1v0
+       and density_dnl_0v5 at every corner, on raw codes with the LSB and offset of the two-point line.
    * - R6
      - Six crossings 2047 ns apart land at clock phases 0 to 8.3 ns, so a first-edge check fails by
        construction and latch kickback moves the zero crossing by 1 ns.
@@ -102,7 +102,9 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
        state at the hold and at the crossing. One clock after the hold the ramp input is parked at 0 V,
        and it joins the ramp after release (see A1).
      - Coupling bench (held_curvature_lsb 0.013 LSB at tt and 0.10 LSB at ff_hot, against about 2 LSB
-       before the fix). The model's curve and the density rows are not built yet.
+       before the fix). The model takes the held error against the input from its own bench, dense near
+       VRST, and the density rows run through it. The planted fault park_on_hold, which unbalances the
+       pair at the hold, is caught by density_inl_1v0.
    * - S2
      - Range changed from 1 to 0 after a 0.7 V conversion: C2's bottom plate floats at about -0.5 V after
        reset and leaks into the ramp for microseconds, about 12 LSB low; continuous 1.0 V conversions
@@ -117,8 +119,10 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
        ones after release and the logic returns a code of 0 to 2 instead of about 6.
      - medium
      - The logic ignores comp until the first evaluation after release has passed the synchroniser.
-     - Logic tests (tests/test_ctrl.py: comp high through tracking, with both offset signs). The model
-       driving comp during tracking is not built yet.
+     - Logic tests (tests/test_ctrl.py: comp high through tracking, with both offset signs). The logic
+       bench (logic_bench row) runs the RTL around the model, which drives comp during tracking from its
+       offset and noise, with offsets of +4 and -4 mV; the planted fault sync_gate_off_by_one is caught
+       there.
    * - A1
      - The pair's ramp-side gate capacitance roughly doubles over the 200 mV before the crossing. For
        inputs near 0.2 V the reset switch supplied part of that charge before release, so the crossings
@@ -131,7 +135,7 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
        Weighed against four times the ramp current and bank, and a ramp started 0.2 V below the lowest input
        (doc/design_notes.rst).
      - ramp_inl_1v0 and ramp_inl_0v5 at every corner and at -40 and 125 C. The density rows through the
-       model are not built yet.
+       model, whose shape comes from the same crossing bench.
    * - A2
      - 0.5 V range, ss_cold, input at 0.2 V: the smallest start pedestal cleared the comparator offset
        at about 2.2 sigma, from five samples.
@@ -159,3 +163,14 @@ which added four more (A1 to A4). The table keeps each finding, its fix and what
      - Removed by the fix of A1: nothing lands on the ramp before release, so no gain term is carried.
      - The crossing bench prints the start shift over the inputs of 0.45 V and above
        (ramp.start_shift_1v0_lsb and ramp.start_shift_0v5_lsb, at every corner in CI).
+   * - M1
+     - The specification's noise estimate leaves out the latch. The StrongARM's own noise, about 0.6 mV at
+       its input by a hand estimate (sqrt(4 kT gamma / (gm T)) with gm/ID 4, 20 fF integrating nodes and a
+       0.6 V turn-on swing), reaches the converter's input divided by the preamp's gain of only 3 to 4,
+       and the comparator's noise with it exceeds 150 uV rms at tt.
+     - medium
+     - None in this design. The noise row is met as the specification defines it. The model carries the
+       latch estimate, so the density rows see the larger noise. A quieter latch or more preamp gain
+       would close it (doc/design_notes.rst).
+     - The density bench prints latch_noise_uv and model_noise_uv at every corner. No simulation of the
+       latch's noise was run.

@@ -1,0 +1,228 @@
+vicslope datasheet
+==================
+
+vicslope is a 10-bit single-slope ADC for slow sensor channels in IHP SG13G2. It converts a held input
+of 0.2 to 1.2 V (1.0 V range) or 0.2 to 0.7 V (0.5 V range) with a 100 MHz count clock. A
+transmission-gate sample-and-hold captures the input on 8 pF, a cascoded PMOS source charges a
+range-selected capacitor bank from the 0.2 V reset level, and a PMOS-input preamplifier with a clocked
+StrongARM latch compares the ramp with the held input on every clock edge. The control logic counts
+clocks from the ramp's release to the first decision and returns the raw count. The analog part runs at
+3.0 to 3.6 V on sg13_hv devices, rppd and cap_cmim, and the logic at 1.2 V on sg13g2_stdcell.
+
+.. code-block:: text
+
+    vin --[sample_hold]-- vhold ------------------------------------ inn
+              |  \-- vpin (tracks vin, parks, joins the ramp) ------ inp [preamp]--[latch]--q--[downshift]-- comp
+    vrst --[ramp]-- vramp ----------/            ^ vbpa, vbpca            ^ clk3                         |
+    iref --[bias]-- vbp, vbpc (ramp), vbpa, vbpca (preamp)                                               |
+    [upshift] x5: clk3, smp3, sel3, rst3, rng3 <-- clk, smp, sel, ramp_rst, c2_on <-- [vicslope_ctrl] <--+
+                                                    clk, rst_n, start, range --> code[10:0], done, ovf
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 10 64
+
+   * - Port
+     - Domain
+     - Direction
+     - Function
+   * - vin
+     - analog
+     - in
+     - Input, 0.2 V plus the selected full scale. It is tracked for 32 clocks and held at the end of them.
+   * - vrst
+     - analog
+     - in
+     - Ramp reset level, 0.2 V.
+   * - iref
+     - analog
+     - in
+     - Reference current of 10 uA, sunk by the bias block.
+   * - clk
+     - 1.2 V
+     - in
+     - Count clock, 100 MHz.
+   * - rst_n
+     - 1.2 V
+     - in
+     - Asynchronous reset, active low.
+   * - start
+     - 1.2 V
+     - in
+     - Converts continuously while high. A conversion in progress finishes when start falls.
+   * - range
+     - 1.2 V
+     - in
+     - 0 selects the 1.0 V range, 1 the 0.5 V range. Registered at the first tracking clock.
+   * - code[10:0]
+     - 1.2 V
+     - out
+     - Raw count at the decision, valid while done is high and until the next done.
+   * - done
+     - 1.2 V
+     - out
+     - One-clock pulse at the end of each conversion.
+   * - ovf
+     - 1.2 V
+     - out
+     - No decision within the count window. code is then 2047.
+
+Supplies
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - Min
+     - Typ
+     - Max
+     - Use
+   * - vdda
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+     - Bias, sample-and-hold, ramp, preamplifier, latch, level shifters
+   * - vddd
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+     - Control logic, down-shifter and the clock and control inputs of the up-shifters
+   * - vss
+     - 0 V
+     -
+     -
+     - Common ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Junction temperature
+     - -40 to 125 C
+   * - Count clock
+     - 100 MHz, edges of 100 ps, from a 50 Ohm source
+   * - Input source impedance
+     - 1 kOhm or less, settled within the 32 tracking clocks
+   * - vrst source
+     - 0.2 V through 100 Ohm or less
+   * - iref
+     - 10 uA with 1 GOhm or more in parallel
+   * - code load
+     - one standard-cell input per output
+
+Conversion timing
+-----------------
+
+A conversion takes 32 tracking clocks, a hold phase of three clocks and the count. The sample-and-hold
+opens on the clock edge that ends tracking, and on the 0.5 V range C2 stays on the ramp while on the 1.0 V
+range it opens with the hold. One clock later sel parks the preamplifier's ramp input at 0 V, and two
+clocks after that the ramp is released and the count starts. The preamplifier's ramp input joins the
+ramp about 3 ns after release. The latch evaluates on every rising clock edge, and its decision reaches
+the logic through the down-shifter and a two-flop synchroniser. The logic ignores comp until the first
+evaluation after release has passed the synchroniser, so a comparator that is high through tracking
+cannot end a conversion early.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Clocks
+     - smp
+     - sel
+     - ramp_rst
+   * - tracking
+     - 32
+     - 1
+     - 0
+     - 1
+   * - hold
+     - 1
+     - 0
+     - 0
+     - 1
+   * - park
+     - 2
+     - 0
+     - 1
+     - 1
+   * - count
+     - code, at most 1283
+     - 0
+     - 1
+     - 0
+
+The code is the count of clocks from release to the edge that takes the decision, which includes a
+latency of three clocks. The ramp starts about 35 clocks below the reset level, through a defined
+negative pedestal, so an input at 0.2 V reads a code of about 36 to 40, and the two-point correction
+removes it with the gain error. A conversion lasts 35 plus code plus one clocks, about 1.1 us near the
+bottom of a range and 11 us at its top. Without a decision the count stops at 1282 and code 2047 is
+returned with ovf.
+
+Characteristics
+---------------
+
+The table lists every figure of the sign-off run named in its caption over the corners tt (3.3 V,
+27 C), ss_cold (ss, 3.0 V, -40 C, wcs passives) and ff_hot (ff, 3.6 V, 125 C, bcs passives), and over
+-40 and 125 C where the row asks for both. Min and Max are over the corners, temperatures and
+mismatch samples that the row runs, and Typ is the value at tt. Offset and gain error are taken
+before the two-point correction, and every limit applies after it. The limits are those of the
+specification, in signoff/vicslope.limits.toml, and the own rows' in signoff/vicslope.toml. The
+source says which netlist made each figure. "transistors, comparator extracted" means that the
+preamplifier, latch and down-shifter are simulated from their extracted layouts and the other blocks
+as schematics. "model" means the real-number model whose parameters come from block simulations of
+that netlist at the same corner in the same run.
+
+.. include:: characteristics.rst
+
+Comparator noise
+~~~~~~~~~~~~~~~~
+
+ngspice has no periodic noise analysis, so the comparator's noise is an estimate. The noise row takes
+the preamplifier's output noise from .noise, 1 kHz to 500 MHz, over its DC gain, with the hold's and
+the ramp bank's kT/C. The model adds the latch's own noise referred through the preamplifier's gain. The
+latch integrates its input pair's current on two nodes until the second stage turns on, so its
+input-referred noise is estimated as sqrt(4 kT gamma / (gm T)), with gm T = (gm/ID) C V: gm/ID of 4,
+about 20 fF on each integrating node and a turn-on swing of 0.6 V, taken from the latch's sizes and
+extraction, and gamma of 1. That is about 0.6 mV at the latch, or 140 to 190 uV at the input over the
+corners, since the preamplifier's gain is only 3 to 4. It is a hand estimate and not a simulation. With
+it the comparator's noise exceeds the 150 uV of the specification's main figure, whose estimate leaves
+the latch out (see doc/design_notes.rst).
+
+Curves
+------
+
+The code density of each range from the model, with its transfer, INL and DNL at each corner:
+
+.. image:: model_1v0.png
+.. image:: model_0v5.png
+
+Comparator noise referred to the input, from .noise of the preamplifier loaded by the latch, at three
+common modes:
+
+.. image:: noise_spectrum.png
+
+Comparator delay against the crossing level at the 1.0 V range's slope, and the ramp's INL at the
+crossings (endpoint fit over each range):
+
+.. image:: delay.png
+.. image:: ramp_inl.png
+
+Power at typical, from the whole-circuit run over one conversion and the routed logic with the logic
+testbench's activity:
+
+.. image:: power.png
+
+Layouts of the drawn blocks (preamplifier, latch, down-shifter). The bias, sample-and-hold, ramp and
+up-shifters are not drawn.
+
+.. image:: layout_preamp.png
+.. image:: layout_latch.png
+.. image:: layout_downshift.png

@@ -1,0 +1,219 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import bench_post  # noqa: E402
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+RANGES = {"1v0": 1.0, "0v5": 0.5}
+HEADER = ".. Written by tools/datasheet.py from the sign-off run named below; do not edit by hand.\n\n"
+
+
+def figures(path):
+    if not path.is_file():
+        raise ValueError(f"no {path}")
+    return {name: float(value) for name, value in FIGURE.findall(path.read_text())}
+
+
+def runs(spec, bench):
+    folders = sorted(path for path in (spec / bench).iterdir() if path.is_dir())
+    if not folders:
+        raise ValueError(f"no runs of {bench} in {spec}")
+    return folders
+
+
+# PLOTS
+
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "figure.dpi": 110})
+    return plt
+
+
+def plot_density(spec, out):
+    plt = pyplot()
+    for label, full_scale in RANGES.items():
+        figure, axes = plt.subplots(3, 1, figsize=(6, 6.5), sharex=False)
+        for corner in CORNERS:
+            folder = spec / "density" / corner
+            codes, inl, dnl = np.loadtxt(folder / f"linearity_{label}.txt", unpack=True)
+            hist = np.loadtxt(folder / f"histogram_{label}.txt", dtype=int)
+            hits = np.zeros(2048, dtype=int)
+            hits[hist[:, 0]] = hist[:, 1]
+            used = np.flatnonzero(hits)
+            low = 0.2 - 4 * full_scale / 1024
+            high = 0.2 + full_scale + 4 * full_scale / 1024
+            edges = low + (high - low) * np.cumsum(hits)[used[:-1]] / hits.sum()
+            axes[0].step(edges, used[1:], where="post", label=corner, linewidth=0.8)
+            axes[1].plot(codes, inl, linewidth=0.6, label=corner)
+            axes[2].plot(codes, dnl, linewidth=0.4, label=corner)
+        axes[0].set(xlabel="input (V)", ylabel="raw code", title=f"{label[0]}.{label[2]} V range, model")
+        axes[1].set(xlabel="raw code", ylabel="INL (LSB)")
+        axes[2].set(xlabel="raw code", ylabel="DNL (LSB)")
+        for axis in axes:
+            axis.grid(alpha=0.3)
+            axis.legend(loc="best", fontsize=7)
+        figure.tight_layout()
+        figure.savefig(out / f"model_{label}.png")
+        plt.close(figure)
+
+
+def plot_noise(spec, out):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    for run in ["tt_temp_125", "ff_hot_temp_125", "ss_cold_temp_-40"]:
+        folder = spec / "noise" / run
+        gains = figures(folder / "run.log")
+        for level in ["200", "700", "1200"]:
+            data = np.loadtxt(folder / f"noise_spectrum_{level}")
+            gain = 10 ** (gains[f"gain_cm{level}_db"] / 20)
+            axis.loglog(data[:, 0], data[:, 1] / gain * 1e9, linewidth=0.8,
+                        label=f"{run.replace('_temp_', ', ')} C, {int(level) / 1000:g} V")
+    axis.set(xlabel="frequency (Hz)", ylabel="input noise (nV/rtHz)",
+             title="comparator noise referred to the input, from .noise (preamp loaded by the latch)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=6, ncol=3)
+    figure.tight_layout()
+    figure.savefig(out / "noise_spectrum.png")
+    plt.close(figure)
+
+
+def plot_delay(spec, out):
+    plt = pyplot()
+    figure, axis = plt.subplots(figsize=(6, 3))
+    levels = [float(level) for level in bench_post.DELAY_LEVELS]
+    for folder in runs(spec, "delay"):
+        values = figures(folder / "post.log")
+        delays = [values[f"delay_{bench_post.tag(level)}_ns"] for level in bench_post.DELAY_LEVELS]
+        axis.plot(levels, delays, marker="o", markersize=3, linewidth=0.8,
+                  label=folder.name.replace("_temp_", ", ") + " C")
+    axis.set(xlabel="crossing level (V)", ylabel="delay (ns)", title="comparator delay at the 1.0 V range slope")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(out / "delay.png")
+    plt.close(figure)
+
+
+def plot_ramp(spec, out):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3))
+    for folder in runs(spec, "ramp"):
+        rows = bench_post.CROSSING.findall((folder / "run.log").read_text())
+        for axis, (label, full_scale) in zip(axes, RANGES.items()):
+            level, crossing = np.array([[float(row[1]), float(row[2])] for row in rows if row[0] == label]).T
+            order = np.argsort(level)
+            level, crossing = level[order], crossing[order]
+            slope = (crossing[-1] - crossing[0]) / (level[-1] - level[0])
+            error = (crossing - crossing[0] - slope * (level - level[0])) / slope / (full_scale / 1024)
+            axis.plot(level, error, marker="o", markersize=2, linewidth=0.8,
+                      label=folder.name.replace("_temp_", ", ") + " C")
+            axis.set(xlabel="held level (V)", ylabel="INL at the crossing (LSB)",
+                     title=f"{label[0]}.{label[2]} V range")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    axes[1].legend(fontsize=6)
+    figure.tight_layout()
+    figure.savefig(out / "ramp_inl.png")
+    plt.close(figure)
+
+
+def plot_power(spec, out):
+    plt = pyplot()
+    folder = spec / "power" / "tt"
+    values = {**figures(folder / "run.log"), **figures(folder / "post.log")}
+    parts = {"analog (vdda)": values["analog_mw"], "boundary cells": values["cells_mw"],
+             "logic (routed)": values["logic_mw"]}
+    figure, axis = plt.subplots(figsize=(5, 2.2))
+    axis.barh(list(parts), list(parts.values()), color=["tab:blue", "tab:gray", "tab:orange"])
+    for position, value in enumerate(parts.values()):
+        axis.text(value, position, f" {value:.3f} mW", va="center", fontsize=7)
+    axis.set(xlabel="power (mW)", title=f"power at tt, 3.3 V, 27 C: {values['total_mw']:.3g} mW in all")
+    axis.set_xlim(0, max(parts.values()) * 1.4)
+    figure.tight_layout()
+    figure.savefig(out / "power.png")
+    plt.close(figure)
+
+
+# CHARACTERISTICS TABLE
+
+SOURCES = {
+    "density": "model",
+    "model_agreement": "model and transistors",
+    "logic": "RTL",
+    "flow": "routed netlist",
+}
+
+
+def source(row):
+    for prefix, name in SOURCES.items():
+        if row.startswith(prefix):
+            return name
+    return "transistors, comparator extracted"
+
+
+def characteristics(folder, run):
+    spec = folder / "spec"
+    table = {}
+    with open(spec / "values.csv") as values:
+        for line in csv.DictReader(values):
+            table.setdefault(line["row"], []).append(line)
+    rows = [("Row", "Min", "Typ (tt)", "Max", "Unit", "Source")]
+    for name, lines in table.items():
+        numbers = [float(line["value"]) for line in lines]
+        typical = [float(line["value"]) for line in lines if line["where"].split()[0] == "tt"]
+        rows.append((name, f"{min(numbers):.4g}", f"{typical[0]:.4g}" if typical else "",
+                     f"{max(numbers):.4g}", lines[0]["unit"], source(name)))
+
+    # Offset and gain error before the two-point correction
+    for corner in CORNERS:
+        values = figures(spec / "density" / corner / "command.log")
+        for label in RANGES:
+            rows.append((f"offset, {label[0]}.{label[2]} V range, {corner}", "",
+                         f"{values[f'offset_{label}_lsb']:.4g}", "", "LSB", "model"))
+            rows.append((f"gain error, {label[0]}.{label[2]} V range, {corner}", "",
+                         f"{values[f'gain_error_{label}_pct']:.4g}", "", "%", "model"))
+        rows.append((f"comparator noise with the latch estimate, {corner}", "",
+                     f"{values['model_noise_uv']:.4g}", "", "uV rms", "model"))
+
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    lines.append(rule)
+    return HEADER + f"Figures of {run}.\n\n" + "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="datasheet.py", description="Datasheet plots and table from a sign-off run.")
+    parser.add_argument("folder", help="signoff's output folder of vicslope (build/signoff/vicslope)")
+    parser.add_argument("--run", required=True, help="name of the run, for the table's caption")
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+    folder, out = Path(args.folder), Path(args.out)
+    try:
+        spec = folder / "spec"
+        plot_density(spec, out)
+        plot_noise(spec, out)
+        plot_delay(spec, out)
+        plot_ramp(spec, out)
+        plot_power(spec, out)
+        (out / "characteristics.rst").write_text(characteristics(folder, args.run))
+    except (OSError, KeyError, ValueError) as error:
+        print(f"datasheet.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -98,22 +98,32 @@ CI took 28 minutes on 8 cores in that run:
 logic running in Icarus through ngspice's d_cosim, and prints its raw code (`RANGE=0` is the 1.0 V range,
 `RANGE=1` the 0.5 V range). It takes about 5 to 15 CPU-minutes, depending on the code.
 
-`bash .ci/run` runs the tests: it installs what it uses, builds the gm/ID tables, the logic and the
-layouts, runs pytest and the own rule measure (`make rules`), runs `signoff run` on
-signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml over every corner, and prints
-signoff/pending. `make test` runs pytest alone.
+`make model-convert VIN=0.45 RANGE=1` converts the same input on the real-number model around the same
+RTL, in Verilator, and prints its code in well under a second. The first call fits the model's parameters
+from block simulations at typical (`signoff sim` of the model_fit bench, about a minute and a half), and
+later calls reuse them.
+
+`bash .ci/run` runs the tests: it installs what it uses, builds the gm/ID tables, the logic, the model,
+the layouts and the control logic's routed block (`make all`), runs pytest and the own rule measure
+(`make rules`), runs `signoff run` on signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml
+over every corner, and prints signoff/pending. `make test` runs pytest alone.
 
 The runs outside CI are make targets, each of CPU-hours, whose results are recorded in
 doc/design_notes.rst: `make crossings` (each block's shortest bench at the specification's crossings),
 `make trip-mismatch` (the trip point with 30 mismatch samples at ss_cold and ff_hot) and
 `make conversion-extremes` (full scale at ss_cold and 0.2005 V at ss_cold and ff_hot, with mismatch).
 
+doc/datasheet.rst describes the converter as an IP user reads it. Its characteristics table and plots
+are written by tools/datasheet.py from a sign-off run's folder.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command of this flow. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on signoff/pending. It also needs
-ngspice 45 with d_cosim and Icarus 13 (ivlng), Yosys with read_slang, OpenSTA, KLayout (the kit's
-PCells), and the IHP SG13G2 kit in `$PDK_ROOT`. Python 3.11 with numpy, matplotlib, pytest and gdstk is
+ngspice 45 with d_cosim and Icarus 13 (ivlng), Verilator 5 (the model's fast runs), Yosys with
+read_slang, OpenROAD with OpenSTA and OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow),
+KLayout (the kit's PCells), Magic and Netgen (signoff's extraction and LVS), and the IHP SG13G2 kit in
+`$PDK_ROOT`. Python 3.11 with numpy, matplotlib, pytest and gdstk is
 installed from PyPI by .ci/run.
 
 ## Layout of the repository
@@ -122,9 +132,11 @@ installed from PyPI by .ci/run.
 | --- | --- |
 | spice/ | one hand-written subcircuit a block, comparator.spice and vicslope.spice above them |
 | layout/ | draw.py, which draws the preamp, latch and down-shifter from the kit's PCells, and rules.py, the own measure of LU.b and the wide-line spaces |
-| benches/ | ngspice decks of the sign-off benches, and benches/blocks/ with each block's shortest bench |
-| rtl/, tb/ | control logic and its testbench |
-| tools/ | gm/ID tables, measurements, bench post-processing, logic power, finger merging, layout pictures |
+| benches/ | ngspice decks and command benches (density, agreement, logic) of the sign-off, benches/model/ with the model's own decks, and benches/blocks/ with each block's shortest bench |
+| rtl/, tb/ | control logic, its directed testbench, the logic bench around the model, the reset test and the model's harness |
+| model/ | real-number model of the analog part |
+| flow/ | configuration, SDC and run script of the stock ORFS flow for the control logic |
+| tools/ | gm/ID tables, measurements, bench post-processing, the model's fit and runner, code-density linearity, logic power, finger merging, layout pictures, datasheet tables and plots |
 | signoff/ | configurations of the converter and of the preamp, latch and down-shifter, the crossings, the locked limits copy, pending |
-| doc/ | design review, design notes, gm/ID curves, layout pictures |
-| tests/ | pytest, and the planted faults in tests/faults/ |
+| doc/ | datasheet, design review, design notes, gm/ID curves, layout pictures and the datasheet's plots |
+| tests/ | pytest, own test inputs in tests/cases/, and the planted faults in tests/faults/ |
