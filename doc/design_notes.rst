@@ -532,3 +532,8 @@ because its 12 um long mirror device alone holds the current to a fraction of a 
 The last is the planted fault (tests/faults/park_on_hold.patch). It moves the park to the hold edge and
 unbalances the pair at the hold instant. The density bench on a patched copy read 1.40 and 1.12 LSB of
 INL at ss_cold.
+
+In the first clean-clone CI run the flow stopped at once with "No rule to make target
+2_1_floorplan.sdc". CI builds with `make -j`, and the stock flow, started from within that build,
+joined its job server and ran its steps in parallel. flow/run.py now starts the flow with one job and
+without the parent's make variables.

@@ -78,11 +78,15 @@ def run_flow(folder, cores):
 
     # The Makefile is given by path and run from the work folder, so that a file a step
     # writes to its current folder lands there and never in the installed flow.
-    command = ["make", "-f", str(flow_home / "Makefile"),
+    command = ["make", "-j1", "-f", str(flow_home / "Makefile"),
                f"FLOW_HOME={flow_home}", f"WORK_HOME={folder}",
                f"DESIGN_CONFIG={FLOW / 'config.mk'}", f"NUM_CORES={cores}", "finish"]
+    # Under a parallel make the stock flow would join its job server, and its steps then race.
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     with open(folder / "flow.log", "w") as log:
-        status = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                env=environment).returncode
     if status != 0:
         raise FlowError(f"the flow stopped with status {status}, see {folder / 'flow.log'}")
 
