@@ -154,15 +154,17 @@ cannot end a conversion early.
      - 1
      - 1
    * - count
-     - code, at most 1283
+     - until the decision, at most 1283
      - 0
      - 1
      - 0
 
-The code is the count of clocks from release to the edge that takes the decision, which includes a
-latency of three clocks. The ramp starts about 35 clocks below the reset level, through a defined
-negative pedestal, so an input at 0.2 V reads a code of about 36 to 40, and the two-point correction
-removes it with the gain error. A conversion lasts 35 plus code plus one clocks, about 1.1 us near the
+The code is floor(t / 10 ns) + 3, where t is the time from the ramp's release to the comparator's
+crossing, that is the count during the crossing plus three. The latch decides on the first clock edge
+after the crossing, and the decision reaches the counter through the down-shifter and the two-flop
+synchroniser. The ramp starts about 35 clocks below the reset level,
+through a defined negative pedestal, so an input at 0.2 V reads a code of about 35 to 39, and the
+two-point correction removes it with the gain error. A conversion lasts 35 plus code plus one clocks, about 1.1 us near the
 bottom of a range and 11 us at its top. Without a decision the count stops at 1282 and code 2047 is
 returned with ovf.
 
@@ -191,7 +193,7 @@ the ramp bank's kT/C. The model adds the latch's own noise referred through the 
 latch integrates its input pair's current on two nodes until the second stage turns on, so its
 input-referred noise is estimated as sqrt(4 kT gamma / (gm T)), with gm T = (gm/ID) C V: gm/ID of 4,
 about 20 fF on each integrating node and a turn-on swing of 0.6 V, taken from the latch's sizes and
-extraction, and gamma of 1. That is about 0.6 mV at the latch, or 140 to 190 uV at the input over the
+extraction, and gamma of 1. That is about 0.6 mV at the latch, or 104 to 230 uV at the input over the
 corners, since the preamplifier's gain is only 3 to 4. It is a hand estimate and not a simulation. With
 it the comparator's noise exceeds the 150 uV of the specification's main figure, whose estimate leaves
 the latch out (see doc/design_notes.rst).

@@ -439,6 +439,11 @@ unit, which is pF on this kit. With 10 pF on every output the floorplan's repair
 slack at the slow corner. The load is now 0.010 pF. The routed block then met setup and hold with 0.28 ns
 of slack at the slow corner and 0.10 ns at the fast one, with no route violations (make flow).
 
+In the first clean-clone CI run the flow stopped at once with "No rule to make target
+2_1_floorplan.sdc". CI builds with `make -j`, and the stock flow, started from within that build,
+joined its job server and ran its steps in parallel. flow/run.py now starts the flow with one job and
+without the parent's make variables.
+
 Real-number model
 -----------------
 
@@ -475,8 +480,9 @@ gain (tools/model_fit.py). The latch integrates its input pair's current on fp a
 stage turns on, so its input-referred noise is sqrt(4 kT gamma / (gm T)) with gm T = (gm/ID) C V. With
 gm/ID of 4, 20 fF on each integrating node (pair drains and overlap, the second stage's gate and the
 reset switch in the extracted latch) and a turn-on swing of 0.6 V this is about 0.6 mV at the latch. The
-preamp's gain is only 3 to 4, so the latch adds 104 to 144 uV at the input and the model's comparator
-noise comes to 117 to 159 uV rms over ss_cold and tt (density bench). That is above the 150 uV of the
+preamp's gain is only 3 to 4, so the latch adds 104, 144 and 230 uV at the input at ss_cold, tt and
+ff_hot, and the model's comparator noise comes to 117, 159 and 252 uV rms (density bench, clean-clone CI
+run at 8822313). That is above the 150 uV of the
 specification's main figure, whose estimate leaves the latch out. A quieter latch (larger integrating
 nodes) or more preamp gain would close it, at the cost of the latch's decision time or the preamp's pole.
 The estimate is by hand, and no simulation of the latch's noise was run.
@@ -532,8 +538,3 @@ because its 12 um long mirror device alone holds the current to a fraction of a 
 The last is the planted fault (tests/faults/park_on_hold.patch). It moves the park to the hold edge and
 unbalances the pair at the hold instant. The density bench on a patched copy read 1.40 and 1.12 LSB of
 INL at ss_cold.
-
-In the first clean-clone CI run the flow stopped at once with "No rule to make target
-2_1_floorplan.sdc". CI builds with `make -j`, and the stock flow, started from within that build,
-joined its job server and ran its steps in parallel. flow/run.py now starts the flow with one job and
-without the parent's make variables.

@@ -29,7 +29,7 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - high
      - 1280-clock window counted three clocks past, ovf with code 2047, ramp mirror of 72 um2 per side,
        iref shunt of 1 GOhm in benches.
-     - Logic tests (tests/test_ctrl.py: last window clock and the first clock past it). The conversion
+     - The logic bench (logic_bench row, tb/vicslope_logic_tb.sv: the last window clock and the first clock past it). The conversion
        of 1.19 V at ss_cold with three mismatch samples (`make conversion-extremes`), run outside CI:
        codes 1207 to 1218 of a last count of 1282, none an overflow (doc/design_notes.rst).
    * - R3
@@ -52,7 +52,7 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
        codes unreached.
      - high
      - No remap anywhere. Codes stay raw, and linearity uses the two-point LSB and offset.
-     - The logic returns the raw count (tests/test_ctrl.py, and the logic bench's reference). density_dnl_1v0
+     - The logic returns the raw count (the logic bench's reference). density_dnl_1v0
        and density_dnl_0v5 at every corner, on raw codes with the LSB and offset of the two-point line.
    * - R6
      - Six crossings 2047 ns apart land at clock phases 0 to 8.3 ns, so a first-edge check fails by
@@ -73,7 +73,10 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - Twenty whole-circuit runs and long clocked delay sweeps cost 250 to 290 CPU-minutes.
      - medium
      - Row-by-row CPU budget, short delay crossings, model conversions resolved arithmetically.
-     - The CI log's time for each part, recorded in the README.
+     - The CI log's time for each part, recorded in the README. Not closed: the clean-clone run at 8822313
+       took 45 minutes on 8 cores. The spec rows take about 275 CPU-minutes, of which the agreement
+       bench's conversion near the top of the 0.5 V range (about 1,100 clocks at each corner) was
+       budgeted as three short conversions.
    * - R9
      - 1.0 V range, ff and 125 C: the off C2 switch may leak 20 to 44 nA and bow the ramp by 0.9 to 2 LSB.
      - medium
@@ -111,7 +114,7 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
        drift with leakage.
      - high
      - C2's switch is closed during tracking in both ranges and opens for the 1.0 V range when smp falls.
-     - Logic tests (c2_on during tracking and at the hold). The range-change bench
+     - The logic bench (c2_on during tracking and at the hold, against the range registered at the first tracking clock). The range-change bench
        (benches/range_change.sp) runs a 1.0 V ramp after a 0.5 V range ramp and holds it to a fresh one
        (project row ramp_range_change, at most 1 LSB).
    * - S3
@@ -119,8 +122,7 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
        ones after release and the logic returns a code of 0 to 2 instead of about 6.
      - medium
      - The logic ignores comp until the first evaluation after release has passed the synchroniser.
-     - Logic tests (tests/test_ctrl.py: comp high through tracking, with both offset signs). The logic
-       bench (logic_bench row) runs the RTL around the model, which drives comp during tracking from its
+     - The logic bench (logic_bench row) runs the RTL around the model, which drives comp during tracking from its
        offset and noise, with offsets of +4 and -4 mV; the planted fault sync_gate_off_by_one is caught
        there.
    * - A1

@@ -3,6 +3,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -36,7 +37,7 @@ def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    plt.rcParams.update({"font.size": 8, "figure.dpi": 110})
+    plt.rcParams.update({"font.size": 8, "figure.dpi": 90})
     return plt
 
 
@@ -79,8 +80,8 @@ def plot_noise(spec, out):
             gain = 10 ** (gains[f"gain_cm{level}_db"] / 20)
             axis.loglog(data[:, 0], data[:, 1] / gain * 1e9, linewidth=0.8,
                         label=f"{run.replace('_temp_', ', ')} C, {int(level) / 1000:g} V")
-    axis.set(xlabel="frequency (Hz)", ylabel="input noise (nV/rtHz)",
-             title="comparator noise referred to the input, from .noise (preamp loaded by the latch)")
+    axis.set(xlabel="frequency (Hz)", ylabel="output noise / DC gain (nV/rtHz)",
+             title="preamp noise over its DC gain, loaded by the latch (.noise)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=6, ncol=3)
     figure.tight_layout()
@@ -162,29 +163,45 @@ def source(row):
     return "transistors, comparator extracted"
 
 
+def limits():
+    """Each row's limit as written in the configuration and the locked limits it includes."""
+    found = {}
+    for path in [ROOT / "signoff/vicslope.limits.toml", ROOT / "signoff/vicslope.toml"]:
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            bounds = [f"at least {row['min']:g}"] if "min" in row else []
+            bounds += [f"at most {row['max']:g}"] if "max" in row else []
+            found[row["name"]] = ", ".join(bounds) + (" (stretch)" if row.get("stretch") else "")
+    return found
+
+
 def characteristics(folder, run):
     spec = folder / "spec"
     table = {}
     with open(spec / "values.csv") as values:
         for line in csv.DictReader(values):
             table.setdefault(line["row"], []).append(line)
-    rows = [("Row", "Min", "Typ (tt)", "Max", "Unit", "Source")]
+    bounds = limits()
+    rows = [("Row", "Min", "Typ (tt)", "Max", "Limit", "Unit", "Source")]
     for name, lines in table.items():
         numbers = [float(line["value"]) for line in lines]
         typical = [float(line["value"]) for line in lines if line["where"].split()[0] == "tt"]
-        rows.append((name, f"{min(numbers):.4g}", f"{typical[0]:.4g}" if typical else "",
-                     f"{max(numbers):.4g}", lines[0]["unit"], source(name)))
+        if len(typical) > 1:
+            typical_text = f"{min(typical):.4g} to {max(typical):.4g}"
+        else:
+            typical_text = f"{typical[0]:.4g}" if typical else ""
+        rows.append((name, f"{min(numbers):.4g}", typical_text, f"{max(numbers):.4g}", bounds[name],
+                     lines[0]["unit"], source(name)))
 
     # Offset and gain error before the two-point correction
     for corner in CORNERS:
         values = figures(spec / "density" / corner / "command.log")
         for label in RANGES:
             rows.append((f"offset, {label[0]}.{label[2]} V range, {corner}", "",
-                         f"{values[f'offset_{label}_lsb']:.4g}", "", "LSB", "model"))
+                         f"{values[f'offset_{label}_lsb']:.4g}", "", "", "LSB", "model"))
             rows.append((f"gain error, {label[0]}.{label[2]} V range, {corner}", "",
-                         f"{values[f'gain_error_{label}_pct']:.4g}", "", "%", "model"))
+                         f"{values[f'gain_error_{label}_pct']:.4g}", "", "", "%", "model"))
         rows.append((f"comparator noise with the latch estimate, {corner}", "",
-                     f"{values['model_noise_uv']:.4g}", "", "uV rms", "model"))
+                     f"{values['model_noise_uv']:.4g}", "", "", "uV rms", "model"))
 
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     rule = "  ".join("=" * width for width in widths)

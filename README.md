@@ -27,16 +27,18 @@ benches. The bias, sample-and-hold, ramp and up-shifters are not drawn and are s
 
 ## Results
 
-All figures are from the clean-clone run of `bash .ci/run` on 2026-12-25 at commit a73ec1e, 8 cores,
-which exited 0. signoff/preamp.toml, latch.toml and downshift.toml ended in SIGNOFF PASS, with DRC
-clean and LVS matched. signoff/vicslope.toml ended in SIGNOFF OPEN: 13 of 23 spec items met, and the
-other 10 are the rows whose parts are not built yet, each listed in signoff/pending. The figures equal
-those of the run before it, at 014a43b.
+All figures are from the clean-clone run of `bash .ci/run` on 2026-12-25 at commit 8822313, 8 cores,
+which exited 0. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in
+SIGNOFF PASS: DRC clean and LVS matched on the three drawn blocks, and all 23 spec items of the
+converter met. The four planted faults were caught. signoff/pending holds two rows that gate nothing:
+the missed noise stretch target, and the comparator noise with an estimate of the latch, which the
+specification's noise figure leaves out.
 
-In the converter's rows the comparator is extracted (the preamp with its parallel fingers merged, the
-latch and down-shifter as Magic writes them) and the bias, sample-and-hold, ramp and up-shifters are
-schematics; signoff therefore calls these figures "on the schematic". The three block rows are on the
-extracted block alone.
+In the converter's transistor rows the comparator is extracted (the preamp with its parallel fingers
+merged, the latch and down-shifter as Magic writes them) and the bias, sample-and-hold, ramp and
+up-shifters are schematics; signoff therefore calls these figures "on the schematic". The three block
+rows are on the extracted block alone. The model's rows run the real-number model with parameters from
+block simulations of the same netlists at the same corner, made in the same bench.
 
 | row | netlist | limit | worst | where |
 | --- | --- | --- | --- | --- |
@@ -49,7 +51,17 @@ extracted block alone.
 | delay_variation_stretch | comparator extracted | 1.5 ns | 0.078 ns | ss_cold, -40 C |
 | ramp_inl_1v0, at the crossings | comparator extracted | 0.5 LSB | 0.087 LSB | ff_hot, 125 C |
 | ramp_inl_0v5, at the crossings | comparator extracted | 0.5 LSB | 0.133 LSB | ff_hot, 125 C |
-| power, total | comparator extracted | 2.2 mW | 1.03 mW | tt |
+| density_inl_1v0, 256 hits a code | model | 1 LSB | 0.150 LSB | ff_hot |
+| density_dnl_1v0 | model | 0.5 LSB | 0.110 LSB | ff_hot |
+| density_inl_0v5 | model | 1 LSB | 0.206 LSB | ff_hot |
+| density_dnl_0v5 | model | 0.5 LSB | 0.133 LSB | ff_hot |
+| model_agreement, 0.205, 0.25, 0.45 and 0.69 V on the 0.5 V range | model and comparator extracted | 2 LSB | 1 LSB | ss_cold and ff_hot (0.69 V) |
+| power, total | comparator extracted, logic routed | 2.2 mW | 1.13 mW | tt |
+| logic_bench, failures of the self-checking bench around the model | RTL | 0 | 0 | |
+| logic_reset, unknown outputs after reset in Icarus | RTL | 0 | 0 | |
+| flow_slack_slow, setup or hold with a 5% derate | routed | at least 0 ns | 0.285 ns (hold) | slow Liberty |
+| flow_slack_fast | routed | at least 0 ns | 0.105 ns (hold) | fast Liberty |
+| flow_route_violations | routed | 0 | 0 | |
 | preamp_noise (signoff/preamp.toml) | preamp extracted | 150 uV rms | 79.5 uV rms | ff_hot, 125 C |
 | latch_decision (signoff/latch.toml) | latch extracted | 5 ns | 3.67 ns | ss_cold, 125 C |
 | downshift_delay (signoff/downshift.toml) | down-shifter extracted | 2 ns | 0.65 ns | ss_cold, -40 C |
@@ -58,12 +70,16 @@ extracted block alone.
 | trip_headroom (own row), mean less 3 sigma of six samples | comparator extracted | at least 2 clocks | 6.95 clocks | ff_hot |
 | ramp_range_change (own row) | comparator extracted | 1 LSB | 0.42 LSB | ff_hot |
 | delay_late_decisions (own row) | comparator extracted | 0 | 0 | every corner |
-| density_inl/dnl_1v0 and _0v5, model_agreement | | | not built | |
-| logic_bench, logic_reset, flow_slack_slow/fast, flow_route_violations | | | not built | |
 
 The crossing bench also prints the ramp's start shift over the inputs of 0.45 V and above, at most
-0.018 LSB in that run. Both planted faults were caught: hold capacitor units written at a tenth of their side fail
-the noise row, and the down-shifter drawn without its mid stub fails LVS.
+0.018 LSB in that run. The planted faults and what caught them:
+
+| fault | patch | caught by |
+| --- | --- | --- |
+| hold capacitor units written at a tenth of their side | tests/faults/hold_cap_decimal.patch | noise |
+| park switch gated by smpb instead of sel, which unbalances the pair at the hold | tests/faults/park_on_hold.patch | density_inl_1v0, through the model's fit |
+| synchroniser gate that waits one clock too long | tests/faults/sync_gate_off_by_one.patch | logic_bench |
+| down-shifter drawn without its mid stub | tests/faults/downshift_open_mid.patch | LVS of signoff/downshift.toml |
 
 At tt the conversions read these raw codes, with offset and gain error taken before the two-point
 correction:
@@ -74,23 +90,37 @@ correction:
 | 0.5 V | 0.215, 0.25, 0.30 | 70, 145, 252 | 35.6 LSB | +2.3% |
 
 The offset is the ramp's start pedestal (about 35 clocks, from the kick capacitor and the preamp's gate
-charge at connect), less the held-input error, plus the logic's latency of three clocks. Power at tt
-splits into 0.84 mW from vdda, 0.005 mW in the boundary standard cells and 0.19 mW of logic (OpenSTA
-with the logic testbench's activity on the RTL's ports and registers, so combinational nets count as
-idle).
+charge at connect), less the held-input error, plus the logic's latency of three clocks. The model puts
+the offset at 35 to 39 LSB and the gain error at -7.9 to +14.7% over the corners (density bench), the
+largest at ss_cold with its wcs MIM. Power at tt splits into 0.84 mW from vdda, 0.005 mW in the boundary
+standard cells and 0.29 mW of logic (OpenSTA on the routed netlist with its SPEF, with the activity of
+the logic bench run on that netlist). doc/datasheet.rst has the whole table over the corners and the
+curves.
 
-CI took 28 minutes on 8 cores in that run:
+The model's comparator noise, which adds a hand estimate of the latch's own noise referred through
+the preamp's gain, is 117, 159 and 252 uV rms at ss_cold, tt and ff_hot (density bench). The
+specification's noise figure leaves the latch out, and with it the comparator would miss 150 uV. This is
+design review finding M1 and a row of signoff/pending.
+
+CI took 45 minutes on 8 cores in that run, over the 30 that it aims at:
 
 | part | time |
 | --- | --- |
 | install | 3 s |
-| build (gm/ID tables, logic, layouts, merged preamp netlist) | 42 s |
-| pytest | 2 s |
+| build (gm/ID tables, logic, model, layouts, merged preamp netlist, routed control logic) | 63 s |
+| pytest | 16 s |
 | rules (own LU.b and wide-line measure) | under 1 s |
 | signoff run, preamp | 6 s |
-| signoff run, latch | 20 s |
-| signoff run, downshift | 6 s |
-| signoff run, vicslope | 1580 s |
+| signoff run, latch | 19 s |
+| signoff run, downshift | 7 s |
+| signoff run, vicslope (spec 2313 s, faults 278 s) | 2592 s |
+
+The converter's spec rows take about 275 CPU-minutes, so they need 34 minutes of wall time on 8 cores
+even when perfectly packed. Most of it is whole-circuit simulation: 17 conversion runs of the convert
+rows (about 8 CPU-minutes each) and, in the agreement bench, a conversion of 0.69 V on the 0.5 V range at
+each corner, about 1,100 clocks and 15 to 21 minutes on one core. The plan had budgeted three short
+conversions there. signoff starts the agreement bench after the rows ahead of it, so that conversion
+ends the spec part. The faults add the density bench at three corners.
 
 ## Use
 
