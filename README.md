@@ -27,8 +27,8 @@ benches. The bias, sample-and-hold, ramp and up-shifters are not drawn and are s
 
 ## Results
 
-All figures are from the clean-clone run of `bash .ci/run` on 2026-12-25 at commit 8822313, 8 cores,
-which exited 0. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in
+All figures are from the clean-clone run of `bash .ci/run` on 2026-12-25 at commit 3fad618, 8 cores,
+which exited 0. They equal those of the run before it, at 8822313. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in
 SIGNOFF PASS: DRC clean and LVS matched on the three drawn blocks, and all 23 spec items of the
 converter met. The four planted faults were caught. signoff/pending holds two rows that gate nothing:
 the missed noise stretch target, and the comparator noise with an estimate of the latch, which the
@@ -102,18 +102,18 @@ the preamp's gain, is 117, 159 and 252 uV rms at ss_cold, tt and ff_hot (density
 specification's noise figure leaves the latch out, and with it the comparator would miss 150 uV. This is
 design review finding M1 and a row of signoff/pending.
 
-CI took 45 minutes on 8 cores in that run, over the 30 that it aims at:
+CI took 46 minutes on 8 cores in that run, over the 30 that it aims at:
 
 | part | time |
 | --- | --- |
 | install | 3 s |
 | build (gm/ID tables, logic, model, layouts, merged preamp netlist, routed control logic) | 63 s |
-| pytest | 16 s |
-| rules (own LU.b and wide-line measure) | under 1 s |
-| signoff run, preamp | 6 s |
-| signoff run, latch | 19 s |
-| signoff run, downshift | 7 s |
-| signoff run, vicslope (spec 2313 s, faults 278 s) | 2592 s |
+| pytest | 19 s |
+| rules (own LU.b and wide-line measure) | 1 s |
+| signoff run, preamp | 5 s |
+| signoff run, latch | 20 s |
+| signoff run, downshift | 6 s |
+| signoff run, vicslope (spec 2378 s, faults 289 s) | 2668 s |
 
 The converter's spec rows take about 275 CPU-minutes, so they need 34 minutes of wall time on 8 cores
 even when perfectly packed. Most of it is whole-circuit simulation: 17 conversion runs of the convert
@@ -131,7 +131,9 @@ logic running in Icarus through ngspice's d_cosim, and prints its raw code (`RAN
 `make model-convert VIN=0.45 RANGE=1` converts the same input on the real-number model around the same
 RTL, in Verilator, and prints its code in well under a second. The first call fits the model's parameters
 from block simulations at typical (`signoff sim` of the model_fit bench, about a minute and a half), and
-later calls reuse them.
+later calls reuse them. On a fresh clone at 8822313 both commands with VIN=0.45 RANGE=1 printed code
+558, `make model-convert` after 2.4 minutes (building the model, the layouts and the fit first) and
+`make convert` after 8.2 minutes.
 
 `bash .ci/run` runs the tests: it installs what it uses, builds the gm/ID tables, the logic, the model,
 the layouts and the control logic's routed block (`make all`), runs pytest and the own rule measure
