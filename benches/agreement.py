@@ -57,8 +57,7 @@ def main(argv=None):
                     for label, inputs in RUNS.items()}
             # The block simulations follow the shorter conversion run on its worker.
             transistor = runs["low"].result()
-            params = model_fit.fit(folder / "blocks", header, netlist, kelvin)
-            model_fit.write(params, folder / "model.params")
+            params = model_fit.fit_and_write(folder, header, netlist, kelvin)
             transistor.update(runs["top"].result())
 
         binary = model_run.build(ROOT / "build" / "model")

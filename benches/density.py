@@ -39,8 +39,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         folder, header, netlist, kelvin = model_fit.signoff_inputs()
-        params = model_fit.fit(folder / "blocks", header, netlist, kelvin, args.jobs)
-        model_fit.write(params, folder / "model.params")
+        params = model_fit.fit_and_write(folder, header, netlist, kelvin, args.jobs)
         binary = model_run.build(ROOT / "build" / "model")
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 

@@ -2,11 +2,13 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+from logic_power import run  # noqa: E402
+
 RTL = ROOT / "rtl/vicslope_ctrl.sv"
 MODEL = ROOT / "model/vicslope_model.sv"
 LOGIC_BENCH = ROOT / "tb/vicslope_logic_tb.sv"
@@ -56,14 +58,6 @@ def read_run(text, names, conversions_wanted):
     if found["conversions"] < conversions_wanted:
         raise ValueError(f"{found['conversions']} conversions, {conversions_wanted} wanted")
     return found
-
-
-def run(command, folder, log):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    (folder / log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"{Path(command[0]).name} failed, see {folder / log}")
-    return result.stdout
 
 
 def logic(folder):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import csv
-import re
 import sys
 import tomllib
 from pathlib import Path
@@ -10,18 +9,21 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
 import bench_post  # noqa: E402
+import density  # noqa: E402
+import measure  # noqa: E402
+import model_fit  # noqa: E402
 
-FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.MULTILINE)
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 RANGES = {"1v0": 1.0, "0v5": 0.5}
 HEADER = ".. Written by tools/datasheet.py from the sign-off run named below; do not edit by hand.\n\n"
 
 
-def figures(path):
+def figures(path, names):
     if not path.is_file():
         raise ValueError(f"no {path}")
-    return {name: float(value) for name, value in FIGURE.findall(path.read_text())}
+    return dict(zip(names, measure.read_figures(path.read_text(), names)))
 
 
 def runs(spec, bench):
@@ -52,8 +54,7 @@ def plot_density(spec, out):
             hits = np.zeros(2048, dtype=int)
             hits[hist[:, 0]] = hist[:, 1]
             used = np.flatnonzero(hits)
-            low = 0.2 - 4 * full_scale / 1024
-            high = 0.2 + full_scale + 4 * full_scale / 1024
+            low, high = density.span(full_scale)
             edges = low + (high - low) * np.cumsum(hits)[used[:-1]] / hits.sum()
             axes[0].step(edges, used[1:], where="post", label=corner, linewidth=0.8)
             axes[1].plot(codes, inl, linewidth=0.6, label=corner)
@@ -74,8 +75,8 @@ def plot_noise(spec, out):
     figure, axis = plt.subplots(figsize=(6, 3.2))
     for run in ["tt_temp_125", "ff_hot_temp_125", "ss_cold_temp_-40"]:
         folder = spec / "noise" / run
-        gains = figures(folder / "run.log")
-        for level in ["200", "700", "1200"]:
+        gains = figures(folder / "run.log", [f"gain_cm{level}_db" for level in model_fit.NOISE_LEVELS_MV])
+        for level in model_fit.NOISE_LEVELS_MV:
             data = np.loadtxt(folder / f"noise_spectrum_{level}")
             gain = 10 ** (gains[f"gain_cm{level}_db"] / 20)
             axis.loglog(data[:, 0], data[:, 1] / gain * 1e9, linewidth=0.8,
@@ -94,8 +95,8 @@ def plot_delay(spec, out):
     figure, axis = plt.subplots(figsize=(6, 3))
     levels = [float(level) for level in bench_post.DELAY_LEVELS]
     for folder in runs(spec, "delay"):
-        values = figures(folder / "post.log")
-        delays = [values[f"delay_{bench_post.tag(level)}_ns"] for level in bench_post.DELAY_LEVELS]
+        delays = measure.read_figures((folder / "post.log").read_text(),
+                                      [f"delay_{bench_post.tag(level)}_ns" for level in bench_post.DELAY_LEVELS])
         axis.plot(levels, delays, marker="o", markersize=3, linewidth=0.8,
                   label=folder.name.replace("_temp_", ", ") + " C")
     axis.set(xlabel="crossing level (V)", ylabel="delay (ns)", title="comparator delay at the 1.0 V range slope")
@@ -113,11 +114,8 @@ def plot_ramp(spec, out):
         rows = bench_post.CROSSING.findall((folder / "run.log").read_text())
         for axis, (label, full_scale) in zip(axes, RANGES.items()):
             level, crossing = np.array([[float(row[1]), float(row[2])] for row in rows if row[0] == label]).T
-            order = np.argsort(level)
-            level, crossing = level[order], crossing[order]
-            slope = (crossing[-1] - crossing[0]) / (level[-1] - level[0])
-            error = (crossing - crossing[0] - slope * (level - level[0])) / slope / (full_scale / 1024)
-            axis.plot(level, error, marker="o", markersize=2, linewidth=0.8,
+            fit = measure.endpoint_deviation(level, crossing)
+            axis.plot(fit["x"], fit["residual"] / fit["slope"] / (full_scale / 1024), marker="o", markersize=2, linewidth=0.8,
                       label=folder.name.replace("_temp_", ", ") + " C")
             axis.set(xlabel="held level (V)", ylabel="INL at the crossing (LSB)",
                      title=f"{label[0]}.{label[2]} V range")
@@ -132,7 +130,8 @@ def plot_ramp(spec, out):
 def plot_power(spec, out):
     plt = pyplot()
     folder = spec / "power" / "tt"
-    values = {**figures(folder / "run.log"), **figures(folder / "post.log")}
+    values = {**figures(folder / "run.log", ["analog_mw", "cells_mw"]),
+              **figures(folder / "post.log", ["logic_mw", "total_mw"])}
     parts = {"analog (vdda)": values["analog_mw"], "boundary cells": values["cells_mw"],
              "logic (routed)": values["logic_mw"]}
     figure, axis = plt.subplots(figsize=(5, 2.2))
@@ -194,7 +193,9 @@ def characteristics(folder, run):
 
     # Offset and gain error before the two-point correction
     for corner in CORNERS:
-        values = figures(spec / "density" / corner / "command.log")
+        values = figures(spec / "density" / corner / "command.log",
+                         [f"{kind}_{label}_{unit}" for label in RANGES
+                          for kind, unit in [("offset", "lsb"), ("gain_error", "pct")]] + ["model_noise_uv"])
         for label in RANGES:
             rows.append((f"offset, {label[0]}.{label[2]} V range, {corner}", "",
                          f"{values[f'offset_{label}_lsb']:.4g}", "", "", "LSB", "model"))

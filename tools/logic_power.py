@@ -26,7 +26,7 @@ def run(command, folder, log):
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (folder / log).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise RuntimeError(f"{command[0]} failed, see {folder / log}")
+        raise RuntimeError(f"{Path(command[0]).name} failed, see {folder / log}")
     return result.stdout
 
 

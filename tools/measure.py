@@ -129,7 +129,8 @@ def endpoint_inl(t, v, v_lo, v_hi, lsb):
 
 
 def endpoint_deviation(x, y):
-    """Largest deviation of y from the line through its first and last points, and that line's slope."""
+    """Largest deviation of y from the line through its first and last points, that line's slope, and
+    each point's deviation in the order of x."""
     x = _array("x", x, minimum=3)
     y = _array("y", y, size=x.size)
     order = np.argsort(x)
@@ -138,7 +139,7 @@ def endpoint_deviation(x, y):
         raise ValueError("the x values must differ")
     slope = (y[-1] - y[0]) / (x[-1] - x[0])
     deviation = y - (y[0] + slope * (x - x[0]))
-    return {"deviation": float(np.max(np.abs(deviation))), "slope": float(slope)}
+    return {"deviation": float(np.max(np.abs(deviation))), "slope": float(slope), "x": x, "residual": deviation}
 
 
 def late_decision(t_clock, clock, t_out, out, zero_crossing, threshold, margin=1e-9):

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import bench_post  # noqa: E402
+import measure  # noqa: E402
 
 PERIOD_NS = 10.0
 RELEASE_NS = 350.0
@@ -40,10 +41,8 @@ LATCH_NODE_F = 20e-15
 LATCH_SWING_V = 0.6
 LATCH_GAMMA = 1.0
 
-CROSSING = re.compile(r"^crossing\s+(1v0|0v5)\s+(\S+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 HELD = re.compile(r"^held\s+(1v0|0v5)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
-GAIN = re.compile(r"^gain_cm\d+_db = (\S+)\s*$", re.MULTILINE)
-TOTAL = re.compile(r"^total_uv = (\S+)\s*$", re.MULTILINE)
+NOISE_LEVELS_MV = ["200", "700", "1200"]
 
 
 def spice_init(folder):
@@ -134,13 +133,10 @@ def latch_noise_v(kelvin):
 
 
 def noise(run, kelvin):
-    text = (run / "run.log").read_text()
-    total, gains = TOTAL.findall(text), GAIN.findall(text)
-    if len(total) != 1 or len(gains) < 3:
-        raise ValueError("the noise bench printed no total_uv or too few gains")
-    gain = 10 ** (min(float(value) for value in gains) / 20)
-    latch_uv = latch_noise_v(kelvin) / gain * 1e6
-    return float(total[0]), latch_uv
+    total, *gains = measure.read_figures((run / "run.log").read_text(),
+                                         ["total_uv"] + [f"gain_cm{level}_db" for level in NOISE_LEVELS_MV])
+    latch_uv = latch_noise_v(kelvin) / 10 ** (min(gains) / 20) * 1e6
+    return total, latch_uv
 
 
 def fit_range(crossing, held, delay):
@@ -172,10 +168,17 @@ def fit(folder, header, netlist, kelvin, workers=1):
     params = {"noise_uv": math.hypot(comparator_uv, latch_uv), "comparator_uv": comparator_uv,
               "latch_uv": latch_uv, "delay": delay, "ranges": {}}
     for label in ("1v0", "0v5"):
-        crossing = _points(CROSSING, crossing_log, label, bench_post.MIN_LEVELS)
+        crossing = _points(bench_post.CROSSING, crossing_log, label, bench_post.MIN_LEVELS)
         held = _points(HELD, held_log, label, 6)
         held[:, 1] -= held[:, 0]
         params["ranges"][label] = dict(fit_range(crossing, held, delay), held=held)
+    return params
+
+
+def fit_and_write(folder, header, netlist, kelvin, workers=1):
+    """Fit in folder/blocks and write folder/model.params."""
+    params = fit(folder / "blocks", header, netlist, kelvin, workers)
+    write(params, folder / "model.params")
     return params
 
 
@@ -213,13 +216,11 @@ def signoff_inputs():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="model_fit.py", description="Model parameters from block simulations.")
-    parser.add_argument("--out", default="model.params", help="parameter file, in the run folder")
     parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args(argv)
     try:
         folder, header, netlist, kelvin = signoff_inputs()
-        params = fit(folder / "blocks", header, netlist, kelvin, args.jobs)
-        write(params, folder / args.out)
+        params = fit_and_write(folder, header, netlist, kelvin, args.jobs)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"model_fit.py: {error}", file=sys.stderr)
         return 1
