@@ -1,6 +1,6 @@
 .. Written by tools/datasheet.py from the sign-off run named below; do not edit by hand.
 
-Figures of the clean-clone CI run at 3fad618 on 2026-12-25.
+Figures of the clean-clone CI run at 52ab88c on 2026-12-25.
 
 =================================================  ========  ==================  ========  ======================  ======  =================================
 Row                                                Min       Typ (tt)            Max       Limit                   Unit    Source

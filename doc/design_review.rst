@@ -73,8 +73,8 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - Twenty whole-circuit runs and long clocked delay sweeps cost 250 to 290 CPU-minutes.
      - medium
      - Row-by-row CPU budget, short delay crossings, model conversions resolved arithmetically.
-     - The CI log's time for each part, recorded in the README. Not closed: the clean-clone runs at 8822313
-       and 3fad618 took 45 and 46 minutes on 8 cores. The spec rows take about 275 CPU-minutes, of which the agreement
+     - The CI log's time for each part, recorded in the README. Not closed: the clean-clone runs at 8822313,
+       3fad618 and 52ab88c took 45 to 46 minutes on 8 cores. The spec rows take about 275 CPU-minutes, of which the agreement
        bench's conversion near the top of the 0.5 V range (about 1,100 clocks at each corner) was
        budgeted as three short conversions.
    * - R9

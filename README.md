@@ -27,8 +27,8 @@ benches. The bias, sample-and-hold, ramp and up-shifters are not drawn and are s
 
 ## Results
 
-All figures are from the clean-clone run of `bash .ci/run` on 2026-12-25 at commit 3fad618, 8 cores,
-which exited 0. They equal those of the run before it, at 8822313. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in
+All figures are from the clean-clone run of `bash .ci/run` on 2026-12-25 at commit 52ab88c, 8 cores,
+which exited 0. They equal those of the runs before it, at 3fad618 and 8822313. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in
 SIGNOFF PASS: DRC clean and LVS matched on the three drawn blocks, and all 23 spec items of the
 converter met. The four planted faults were caught. signoff/pending holds two rows that gate nothing:
 the missed noise stretch target, and the comparator noise with an estimate of the latch, which the
@@ -106,14 +106,14 @@ CI took 46 minutes on 8 cores in that run, over the 30 that it aims at:
 
 | part | time |
 | --- | --- |
-| install | 3 s |
-| build (gm/ID tables, logic, model, layouts, merged preamp netlist, routed control logic) | 63 s |
-| pytest | 19 s |
-| rules (own LU.b and wide-line measure) | 1 s |
-| signoff run, preamp | 5 s |
+| install | 4 s |
+| build (gm/ID tables, logic, model, layouts, merged preamp netlist, routed control logic) | 64 s |
+| pytest | 21 s |
+| rules (own LU.b and wide-line measure) | under 1 s |
+| signoff run, preamp | 6 s |
 | signoff run, latch | 20 s |
 | signoff run, downshift | 6 s |
-| signoff run, vicslope (spec 2378 s, faults 289 s) | 2668 s |
+| signoff run, vicslope (spec 2391 s, faults 278 s) | 2671 s |
 
 The converter's spec rows take about 275 CPU-minutes, so they need 34 minutes of wall time on 8 cores
 even when perfectly packed. Most of it is whole-circuit simulation: 17 conversion runs of the convert
