@@ -48,7 +48,8 @@ Ports
    * - rst_n
      - 1.2 V
      - in
-     - Asynchronous reset, active low.
+     - Reset, active low. Assertion acts at once. Release must be synchronous to clk, because the
+       logic has no reset synchroniser and its release is timed as a clk input.
    * - start
      - 1.2 V
      - in

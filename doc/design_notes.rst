@@ -185,10 +185,15 @@ ramp then follows, and the figure read far too well. It now counts clocks, which
 On the schematic most of that offset was the preamp's: 3.0 mV sigma at tt from 20 mismatch samples of a
 DC sweep of the preamp alone, and 2.8 mV with ideal resistors in place of the rppd loads. The same sweep
 on the extracted preamp gives 0.79 mV. The schematic writes each half of the pair as one device of 25
-fingers, which draws its threshold mismatch as if the device were one finger of 10 by 0.45 um, while the
-extracted netlist has 25 separate fingers that each draw their own. The extracted figure is the one that
-follows the area law. Mismatch figures taken on a schematic with multi-finger devices therefore read too
-high here, and the trip and conversion runs with mismatch are taken with the comparator extracted.
+fingers, while the extracted netlist has 25 separate fingers. The kit's mismatch model (its hv MOS
+mismatch library) scales the threshold and mobility draws with the device's whole area, so those are the
+same in both netlists. Its length and width draws (3 nm sigma each) are not scaled. One device of 25
+fingers draws one length for all of them, while 25 separate fingers draw 25 lengths that average out, and
+near the minimum length a few nm of L move the threshold. The excess of the schematic figure therefore
+comes from the shared length and width draws. We read this from the model file and did not split the two
+terms by simulation. Mismatch figures taken on a schematic with multi-finger devices read too high here
+(pessimistic, not wrong), and the trip and conversion runs with mismatch are taken with the comparator
+extracted.
 
 Before this was found the kick capacitor was enlarged to 8 um square (64 um2). Ten mismatch samples at
 tt, still on the schematic, then gave 35 clocks on average and 10.2 clocks at the mean less 3 sigma
