@@ -193,9 +193,8 @@ the ramp bank's kT/C. The model adds the latch's own noise referred through the 
 latch integrates its input pair's current on two nodes until the second stage turns on, so its
 input-referred noise is estimated as sqrt(4 kT gamma / (gm T)), with gm T = (gm/ID) C V: gm/ID of 4,
 about 20 fF on each integrating node and a turn-on swing of 0.6 V, taken from the latch's sizes and
-extraction, and gamma of 1. That is about 0.6 mV at the latch, or 104 to 230 uV at the input over the
-corners, since the preamplifier's gain is only 3 to 4. It is a hand estimate and not a simulation. With
-it the comparator's noise exceeds the 150 uV of the specification's main figure, whose estimate leaves
+extraction, and gamma of 1. That is about 0.6 mV at the latch, which the preamplifier's two stages divide by their gain of 15 to
+38 over the corners. It is a hand estimate and not a simulation. The specification's main figure leaves
 the latch out (see doc/design_notes.rst).
 
 Curves

@@ -413,14 +413,29 @@ mirrored about the axis rather than split, which would change their finger width
 - Abutting two PCells of different widths on a shared strip gave contact bars, a poly to Activ space and
   pSD notches in DRC. Devices of different widths now stand apart, and one pSD covers each PMOS row.
 
-The preamp's input pair is one row of 50 fingers in the pattern A B B A, which is its own mirror image with
-inp and inn swapped. With 25 fingers a device the row ends on a drain at each side, and the two centroids
-lie 1/25 of a finger pitch apart, the closest that an odd count allows in one row. The loads lie side by
-side between two dummies at vss, and the pole capacitors sit over them, one each side of the axis, with
-their bottom plates joined into one Metal5 sheet at vss. The cell is 44.7 by 51.5 um. The extracted preamp
-gives 46.9 uV rms of input noise at -40 C and 75.9 uV rms at 125 C (signoff sim of preamp_noise at tt),
-against 47.8 and 76.9 uV rms for the schematic with its wire-load estimates (the same run with --schematic,
-before they were removed).
+The preamp is drawn as two stages, each laid out as the first drawing laid out its only one. Each input
+pair is one row of 50 fingers in the pattern A B B A, which is its own mirror image with the names swapped.
+With 25 fingers a device the row ends on a drain at each side, and the two centroids lie 1/25 of a finger
+pitch apart, the closest that an odd count allows in one row. The second stage is the mirror image of its
+own drawing below the first, so the two tails face each other across the vbpa and vbpca tracks, and the
+first stage's outputs run down to the second pair's gate tracks on Metal3 outside the rows. vdda and vss of
+the two stages are joined on Metal4.
+
+Each load is a string of 2.6 kOhm units (rppd, 1 by 9.8 um) in series, two for a first-stage load and four
+for a second-stage load. The units of the two loads of a stage alternate in one row (A B A B and C D C D C
+D C D), with a dummy at vss at each end, and the links between units alternate between the top and bottom
+ends so that both ends of a load lie next to the output tracks. Each row is its own mirror image with the
+names swapped. The unit pitch is four finger pitches, so every output stub meets its track over a source
+strip of the pair, between two drain stubs. The pole capacitors sit over the loads, one each side of the
+axis, with their bottom plates joined into one Metal5 sheet at vss. The cell is 45.3 by 103.2 um
+(4,675 um2) with 427 fF of wiring, and it holds no NMOS, so LU.b has no N+ area to judge. The extracted
+preamp gives 47.8 uV rms of input noise at ff_hot, 125 C, its worst corner (`signoff run
+signoff/preamp.toml`, SIGNOFF PASS).
+
+The first drawing, with one stage, was 44.7 by 51.5 um with its two loads side by side. Its extraction gave
+46.9 uV rms of input noise at -40 C and 75.9 uV rms at 125 C (signoff sim of preamp_noise at tt), against
+47.8 and 76.9 uV rms for the schematic with its wire-load estimates (the same run with --schematic, before
+they were removed).
 
 - The end dummies first had their gates at vdda, and LVS found two PMOS more than the schematic. It drops a
   dummy only when gate, source and drain are one net, and these dummies share the end drains, so their
@@ -486,6 +501,112 @@ run at 8822313). That is above the 150 uV of the
 specification's main figure, whose estimate leaves the latch out. A quieter latch (larger integrating
 nodes) or more preamp gain would close it, at the cost of the latch's decision time or the preamp's pole.
 The estimate is by hand, and no simulation of the latch's noise was run.
+
+These figures are of the one-stage preamp. The design review then measured the latch's noise with a
+transient-noise S-curve (about 550 uV at its input), which confirmed the estimate, and the preamp got a
+second stage (next section).
+
+Second preamp stage
+-------------------
+
+With the latch's own noise at about 550 uV at its input, the comparator needs a gain of about 12 from
+vpin - vhold to the latch at ff_hot, 125 C, at every input common mode, so that the latch adds only about
+50 uV. A resistively loaded PMOS stage gives (gm/ID) times its load drop, and with inputs at 0.2 V the pair
+stays saturated only while that drop is near 0.3 V, so one stage gives 3 to 5. We weighed three cures on the
+preamp's block bench (benches/blocks/preamp.sp), which drives the preamp as the comparator does and loads
+it with the latch in reset. Its inputs are tied to the common mode through 1 MH, so leakage at 125 C
+cannot pull the pair off balance (the imbalance is printed and stays under 0.1 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - gain, ss_cold / tt / ff_hot
+     - input noise, ss_cold / tt / ff_hot
+     - bandwidth, tt / ff_hot
+     - latch common mode, ss_cold / tt / ff_hot
+     - supply
+   * - one stage (before)
+     - 5.2 / 4.3 / 3.37
+     - 47 / 60 / 81 uV
+     - 45 / 53 MHz
+     - 0.278 / 0.256 / 0.235 V
+     - 100 uA
+   * - (a) second stage, 60 uA (chosen)
+     - 38.2 / 25.5 / 15.5
+     - 26 / 34 / 47 uV
+     - 15 / 18 MHz
+     - 0.338 / 0.311 / 0.286 V
+     - 160 uA
+   * - (b) NMOS sinks of 40 uA beside 25 kOhm loads
+     - 18.3 / 15.1 / 11.4
+     - 41 / 52 / 70 uV
+     - 32 / 38 MHz
+     - 0.311 / 0.281 / 0.255 V
+     - 140 uA
+
+Gain is the lowest and noise the highest over inputs of 0.2, 0.7 and 1.2 V, and the noise is integrated
+from 1 kHz to 500 MHz. The figures are on the schematics: `signoff sim signoff/vicslope.toml preamp
+--corner tt --schematic` (and ff_hot) for (a), and the same bench on copies of the design with the other
+preamp at each corner.
+
+- (b) misses 12 at ff_hot at this sizing. Its noise at the same bandwidth would be about that of (a),
+  since the sinks run at gm/ID 10 to stay saturated at 0.25 V and add their own noise. Its common mode
+  is the 10 uA difference of two mirrored currents, so a 1% error in either moves it five times as far
+  as in (a).
+- (c), more capacitance on fp and fn with a larger latch pair, was not simulated. With the preamp's gain
+  unchanged the latch would have to be about 3.3 times quieter at ff_hot, which takes about 11 times the
+  integrating capacitance and, for the same decision time, 11 times the pair's current, with the
+  kickback growing alike.
+
+The chosen second stage takes the first stage's outputs near 0.25 V on a pair of 250 um at 30 uA a side
+(gm/ID 19 at tt, 15.5 at ff_hot), from a tail of six fingers of the bias block's tail reference with its
+cascode, 60 uA. Its 10.4 kOhm loads return the latch's common mode to 0.29 to 0.34 V. The first stage is
+unchanged except that each 5.2 kOhm load is now two units in series, so that the loads can be
+interleaved. The bias block needs nothing more, since vbpa and vbpca only drive gates. Both stages keep
+the 20.5 um MIM pair, which sets 12.5 to 18 MHz of bandwidth and lowers the integrated noise. The delay
+rises to 13 to 16 ns, 1.3 to 1.6 LSB of the ramp's travel, and is the same at every level to within
+0.13 ns, so the offset correction takes it out. The preamp draws 60 uA more than before, about 0.2 mW at tt.
+
+With the redrawn preamp, extracted and merged, the converter's benches gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - result
+   * - noise
+     - tt
+     - 39.2 uV rms at -40 C, 68.8 uV at 125 C, gain 21.4 to 30.0 dB
+   * - noise
+     - ff_hot
+     - 41.6 uV rms at -40 C, 184.6 uV at 125 C (missed, see below), 62.0 uV with DC-only ties
+   * - delay
+     - tt
+     - 12.92 to 13.31 ns, variation 0.089 ns, no late decision
+   * - ramp
+     - tt
+     - INL 0.060 and 0.077 LSB (1.0 and 0.5 V ranges, 125 C)
+   * - trip, nominal
+     - ss_cold
+     - 35 clocks
+
+Each is `signoff sim signoff/vicslope.toml BENCH --corner CORNER`. The delay at ss_cold on the schematic
+preamp (15.72 to 15.93 ns, variation 0.127 ns, no late decision) shows that the latch still decides within
+the clock's high half where it is slowest.
+
+Noise bench off balance at 125 C
+--------------------------------
+
+With the second stage the noise row read 184.6 uV rms at ff_hot, 125 C, with a gain of only 10.2 dB at
+0.2 V. The deck ties the held node and the ramp node to the common mode through 100 MOhm, and the hold
+switch's leakage leaves vpin - vhold at -50.4, -37.8 and -30.2 mV at 0.2, 0.7 and 1.2 V (operating point of
+that run's deck). The one-stage preamp stayed in its linear range there, but the two stages saturate at
+about 20 mV, and the outputs sit 0.40 to 0.52 V apart. No decision sees that state. The same deck with
+1 MH ties in place of the 100 MOhm resistors, run as a copy outside the project, read 62.0 uV rms, with a
+gain of 23.5 dB. The deck's ties are design review finding B1, and the row needs that fix before it can
+judge this preamp at 125 C.
 
 Planted circuit fault
 ---------------------

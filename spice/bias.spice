@@ -23,7 +23,8 @@ xmp1c vbp vbpc p1 vdda sg13_hv_pmos w=60u l=2u ng=10      ; cascode, keeps p1 as
 xmp1b vbpc vbpc vdda vdda sg13_hv_pmos w=4u l=12u ng=1    ; 5 uA, leaves 0.59 to 0.78 V across xmp1
 
 * TAIL REFERENCE
-* One finger of the tail's 9.6u/0.45u unit; the tail has ten.
+* One finger of the preamp tails' 9.6u/0.45u unit; the first tail has ten and the second six. vbpa and vbpca
+* drive gates only, so the second tail costs this branch nothing.
 xmp2 p2 vbpa vdda vdda sg13_hv_pmos w=9.6u l=0.45u ng=1   ; gm/ID 10 at 10 uA, short L for headroom
 xmp2c vbpa vbpca p2 vdda sg13_hv_pmos w=9.6u l=0.45u ng=1
 xmp2b vbpca vbpca vdda vdda sg13_hv_pmos w=1u l=1u ng=1    ; 5 uA, leaves 0.27 to 0.36 V across the tail
