@@ -546,9 +546,11 @@ cannot pull the pair off balance (the imbalance is printed and stays under 0.1 m
      - 140 uA
 
 Gain is the lowest and noise the highest over inputs of 0.2, 0.7 and 1.2 V, and the noise is integrated
-from 1 kHz to 500 MHz. The figures are on the schematics: `signoff sim signoff/vicslope.toml preamp
---corner tt --schematic` (and ff_hot) for (a), and the same bench on copies of the design with the other
-preamp at each corner.
+from 1 kHz to 500 MHz. The figures are on the preamp's schematic, from `signoff sim
+signoff/vicslope.toml preamp --corner CORNER --schematic` for (a) and from the same bench on copies of
+the design with the other preamps. The redrawn preamp's merged extraction gives the same gain and common
+mode, 13.1 to 18.4 MHz and 26.6, 34.5 and 48.2 uV at ss_cold, tt and ff_hot (the same command without
+--schematic).
 
 - (b) misses 12 at ff_hot at this sizing. Its noise at the same bandwidth would be about that of (a),
   since the sinks run at gm/ID 10 to stay saturated at 0.25 V and add their own noise. Its common mode
@@ -563,10 +565,14 @@ The chosen second stage takes the first stage's outputs near 0.25 V on a pair of
 (gm/ID 19 at tt, 15.5 at ff_hot), from a tail of six fingers of the bias block's tail reference with its
 cascode, 60 uA. Its 10.4 kOhm loads return the latch's common mode to 0.29 to 0.34 V. The first stage is
 unchanged except that each 5.2 kOhm load is now two units in series, so that the loads can be
-interleaved. The bias block needs nothing more, since vbpa and vbpca only drive gates. Both stages keep
-the 20.5 um MIM pair, which sets 12.5 to 18 MHz of bandwidth and lowers the integrated noise. The delay
-rises to 13 to 16 ns, 1.3 to 1.6 LSB of the ramp's travel, and is the same at every level to within
-0.13 ns, so the offset correction takes it out. The preamp draws 60 uA more than before, about 0.2 mW at tt.
+interleaved. The bias block needs nothing more, since vbpa and vbpca only drive gates. Both tails have
+0.27 to 0.37 V across them and both cascodes more than 0.48 V, at ss_cold, tt and ff_hot (operating
+points of the block bench's deck).
+
+Both stages keep the 20.5 um MIM pair, which sets about 13 to 18 MHz of bandwidth and lowers the
+integrated noise. The delay rises to 11 to 16 ns, 1.1 to 1.6 LSB of the ramp's travel, and is the same at
+every level to within 0.12 ns, so the offset correction takes it out. The preamp draws 60 uA more than
+before, about 0.2 mW at tt.
 
 With the redrawn preamp, extracted and merged, the converter's benches gave:
 
@@ -585,16 +591,32 @@ With the redrawn preamp, extracted and merged, the converter's benches gave:
    * - delay
      - tt
      - 12.92 to 13.31 ns, variation 0.089 ns, no late decision
+   * - delay
+     - ff_hot
+     - 11.03 to 11.08 ns at 125 C, variation 0.070 ns, no late decision
+   * - delay
+     - ss_cold
+     - 15.67 to 15.76 ns at 125 C, variation 0.112 ns, no late decision
    * - ramp
      - tt
      - INL 0.060 and 0.077 LSB (1.0 and 0.5 V ranges, 125 C)
    * - trip, nominal
      - ss_cold
      - 35 clocks
+   * - trip, six mismatch samples
+     - ss_cold
+     - 21 to 37 clocks, 13.5 at the mean less 3 sigma
+   * - trip, six mismatch samples
+     - ff_hot
+     - 19 to 35 clocks, 10.8 at the mean less 3 sigma
+   * - power
+     - tt
+     - 1.325 mW (1.031 mW analog, 0.289 mW logic)
 
-Each is `signoff sim signoff/vicslope.toml BENCH --corner CORNER`. The delay at ss_cold on the schematic
-preamp (15.72 to 15.93 ns, variation 0.127 ns, no late decision) shows that the latch still decides within
-the clock's high half where it is slowest.
+Each is `signoff sim signoff/vicslope.toml BENCH --corner CORNER`, and the nominal trip run adds
+`--samples 0`. In the clocked runs of the delay bench at ss_cold the latch's output moves 2.0 to
+3.4 ns after the deciding clock edge, so the comparator still decides within the clock's high half
+where it is slowest. The latch now sees 0.29 to 0.34 V of common mode instead of 0.24 to 0.28 V.
 
 Noise bench off balance at 125 C
 --------------------------------
@@ -602,8 +624,8 @@ Noise bench off balance at 125 C
 With the second stage the noise row read 184.6 uV rms at ff_hot, 125 C, with a gain of only 10.2 dB at
 0.2 V. The deck ties the held node and the ramp node to the common mode through 100 MOhm, and the hold
 switch's leakage leaves vpin - vhold at -50.4, -37.8 and -30.2 mV at 0.2, 0.7 and 1.2 V (operating point of
-that run's deck). The one-stage preamp stayed in its linear range there, but the two stages saturate at
-about 20 mV, and the outputs sit 0.40 to 0.52 V apart. No decision sees that state. The same deck with
+that run's deck). The one-stage preamp lost only about 1 dB of gain there, but the two stages saturate
+at about 20 mV, and the outputs sit 0.40 to 0.52 V apart. No decision sees that state. The same deck with
 1 MH ties in place of the 100 MOhm resistors, run as a copy outside the project, read 62.0 uV rms, with a
 gain of 23.5 dB. The deck's ties are design review finding B1, and the row needs that fix before it can
 judge this preamp at 125 C.
