@@ -449,9 +449,9 @@ EDGE = 21.7
 CROSS = EDGE + 0.8  # Metal3 from the first stage's outputs to the second stage's inputs
 SECOND_AXIS = -0.4  # the second stage is mirrored about this height
 
-# Loads from the left, one letter a unit between two dummies at vss, and each load's units in series from its
-# output. Links alternate between the top and bottom ends, so both ends of a load lie at the bottom. The rows are
-# interleaved and are their own mirror images with the names swapped.
+# Each load's units in series from its output end, by their place in the row counted from the left dummy. Links
+# alternate between the top and bottom ends, so both ends of a load lie at the bottom. The two loads of a row
+# interleave, and the row is its own mirror image with the names swapped.
 FIRST_LOADS = {"outn": [1, 3], "outp": [4, 2]}
 SECOND_LOADS = {"outn": [1, 3, 5, 7], "outp": [8, 6, 4, 2]}
 
