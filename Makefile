@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes flow model model-convert
+.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes flow model model-convert comparator-noise
 
 all: gmid rtl layout merged model flow
 
@@ -89,4 +89,11 @@ conversion-extremes: all
 	signoff sim signoff/crossings.toml convert_long --corner ss_cold --samples 3 --at vin=1.19 --at rng=0 -j $(SIM_JOBS) --out build/extremes/full_scale-ss_cold || exit 1
 	for corner in ss_cold ff_hot; do \
 	  signoff sim signoff/crossings.toml convert_long --corner $$corner --samples 5 --at vin=0.2005 --at rng=1 -j $(SIM_JOBS) --out build/extremes/bottom-$$corner || exit 1; \
+	done
+
+# Comparator noise with the latch at every corner and both temperature ends. The bench runs two
+# ngspice workers of its own, so signoff runs one temperature at a time.
+comparator-noise: all
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim signoff/vicslope.toml comparator_noise --corner $$corner --at temp=-40,125 -j 1 --out build/comparator_noise/$$corner || exit 1; \
 	done

@@ -485,7 +485,73 @@ ff_hot, and the model's comparator noise comes to 117, 159 and 252 uV rms (densi
 run at 8822313). That is above the 150 uV of the
 specification's main figure, whose estimate leaves the latch out. A quieter latch (larger integrating
 nodes) or more preamp gain would close it, at the cost of the latch's decision time or the preamp's pole.
-The estimate is by hand, and no simulation of the latch's noise was run.
+This estimate is by hand; the simulated figure is in the next section.
+
+Latch noise by simulation
+-------------------------
+
+The command bench benches/comparator_noise.py (tools/latch_noise.py) measures the latch's own noise
+on the whole comparator: the merged preamp, the extracted latch and down-shifter, the count clock at
+1.2 V with 100 ps edges through the converter's inverter and up-shifter, and comp loaded by the logic's
+input buffer. The ramp side is fed through 1 kOhm, the 10.4 pF bank and 1.2 kOhm of connect switch, and
+the held side through 1 kOhm onto 8 pF. The bench works as follows:
+
+- The noise row's deck (benches/noise.sp) runs at the same corner, and the S-curve is taken at the level
+  where its preamp gain is lowest (0.2 V at tt and ff_hot).
+- The preamp's gain and pole come from an AC run of the same deck with the latch in reset.
+- The bench finds the latch's devices in the netlist by type, gate and channel nets (the extraction
+  numbers its fingers), and reads each group's gm and gds over one noiseless decision. Noise currents of
+  4kT gm (gamma 1) go across the integrating pair and the second-stage pair, and 4kT gds across the fp and
+  fn reset switches and the a, b, x and y precharge switches, mirrored pairs sharing one envelope.
+- The currents are seeded Gaussian samples in PWL sources, 4 ps apart while a switch opens and 25 ps
+  apart after, and zero outside a window from 0.1 ns before the first switch opens until 0.1 ns after x
+  and y part by 0.1 V. Elsewhere the step stays coarse.
+- A noiseless bisection finds the trip point, and seven levels around it get 40 decisions each. A probit
+  fit by maximum likelihood gives sigma at the comparator's input with its standard error, and sigma times
+  the preamp's gain at the latch's input.
+- 50 copies of the reset switch and 20 fF, sampled 40 times each with the same construction, check the
+  rms against sqrt(kT/C) with C from an AC probe.
+
+The figures below are from `signoff sim signoff/vicslope.toml comparator_noise --corner tt` and
+`--corner ff_hot` on this design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - preamp gain at 0.2 V
+     - latch at the latch's input
+     - latch at the comparator's input
+     - noise row
+     - total
+     - kT/C check
+     - CPU
+   * - tt, 27 C
+     - 4.30
+     - 413 +- 43 uV
+     - 96 +- 10 uV
+     - 68.8 uV
+     - 118 +- 8 uV
+     - -3.5%
+     - 5.6 min
+   * - ff_hot, 125 C
+     - 3.37
+     - 494 +- 51 uV
+     - 146 +- 15 uV
+     - 103.5 uV
+     - 179 +- 12 uV
+     - -6.8%
+     - 6.2 min
+
+The comparator misses the specification's 150 uV at ff_hot, as the design review's M1 found, and
+signoff/pending carries the row. The latch term there is as large as the preamp's, so the gain ahead of
+the latch must rise or the latch must get quieter. The earlier S-curve of the schematic latch read 554 +-
+48 uV at the latch's input at tt; the extracted latch in the clocked comparator reads 413 +- 43 uV.
+
+Linear interpolation between the samples cuts the noise above about a quarter of the sample rate, so
+the kT/C check reads a few percent low, more at ff_hot where the switch is faster. The latch's reset term
+is read low by about as much. The rows run at tt and ff_hot only, because each run costs about six
+CPU-minutes; `make comparator-noise` runs every corner at -40 and 125 C.
 
 Planted circuit fault
 ---------------------
