@@ -35,7 +35,8 @@ def main(argv=None):
             check = pool.submit(latch_noise.ktc_check, folder, header, netlist, kelvin)
             row_uv, gains = noise_row(folder, header, netlist)
             level_mv = min(gains, key=gains.get)
-            latch = latch_noise.latch_term(folder, header, netlist, kelvin, int(level_mv) / 1000, workers=2)
+            latch = latch_noise.latch_term(folder, header, netlist, kelvin, int(level_mv) / 1000, workers=2,
+                                           pending=check)
             ktc = check.result()
         cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     except (OSError, RuntimeError, ValueError) as error:

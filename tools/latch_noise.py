@@ -412,8 +412,12 @@ def trip_point(folder, header, netlist, level, vddd, skip):
 
 # LATCH TERM
 
-def latch_term(folder, header, netlist, kelvin, level, workers=2):
-    """Latch noise at the comparator's input from an S-curve of the whole comparator at one level."""
+def latch_term(folder, header, netlist, kelvin, level, workers=2, pending=None):
+    """Latch noise at the comparator's input from an S-curve of the whole comparator at one level.
+
+    pending, a future of the caller's own simulation, is waited for before the S-curve's workers
+    start, so no more than the workers run at once.
+    """
     folder = Path(folder) / "latch_noise"
     vddd = supply(header, "vddd")
     devices = latch_devices(Path(netlist).read_text())
@@ -436,6 +440,8 @@ def latch_term(folder, header, netlist, kelvin, level, workers=2):
                             skip + DECISIONS, vddd, lines)
         return int(made[skip:].sum())
 
+    if pending is not None:
+        pending.result()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         ones = list(pool.map(point, range(LEVELS)))
     fit = probit(differences, ones, [DECISIONS] * LEVELS)
@@ -463,7 +469,10 @@ def ktc_check(folder, header, netlist, kelvin):
                "tran 0.1n 25n 0 0.02n", "wrdata envelope.txt @n.xprobe.xs.nsg13_hv_nmos[gds]"]
     text = model_fit.compose(KTC_DECK, header, netlist, [".control", *control, ".endc"])
     log = model_fit.run_spice(probe, text, "kT/C probe")
-    capacitance = float(re.search(r"^probe_f = (\S+)", log, re.MULTILINE).group(1))
+    match = re.search(r"^probe_f = (\S+)", log, re.MULTILINE)
+    if not match:
+        raise RuntimeError(f"the kT/C probe printed no capacitance, see {probe / 'run.log'}")
+    capacitance = float(match.group(1))
     data = np.loadtxt(probe / "envelope.txt")
     time, gds = data[:, 0], data[:, 1]
     edge = EDGE_S + PERIOD_S  # the switch opens at the rising edge of the count clock
