@@ -542,6 +542,17 @@ The figures below are from `signoff sim signoff/vicslope.toml comparator_noise -
      - 179 +- 12 uV
      - -6.8%
      - 6.2 min
+   * - ss_cold, -40 C
+     - 5.22
+     - 357 +- 37 uV
+     - 68 +- 7 uV
+     - 54.4 uV
+     - 87 +- 6 uV
+     - -1.5%
+     - 7.0 min
+
+The ss_cold line is from `signoff sim signoff/vicslope.toml comparator_noise --corner ss_cold --at
+temp=-40,125 -j 1`, part of `make comparator-noise`; the rest of that target has not been run yet.
 
 The comparator misses the specification's 150 uV at ff_hot, as the design review's M1 found, and
 signoff/pending carries the row. The latch term there is as large as the preamp's, so the gain ahead of
