@@ -550,9 +550,18 @@ The figures below are from `signoff sim signoff/vicslope.toml comparator_noise -
      - 87 +- 6 uV
      - -1.5%
      - 7.0 min
+   * - ss_cold, 125 C
+     - 3.96
+     - 323 +- 40 uV
+     - 82 +- 10 uV
+     - 85.5 uV
+     - 118 +- 7 uV
+     - -2.6%
+     - 7.6 min
 
-The ss_cold line is from `signoff sim signoff/vicslope.toml comparator_noise --corner ss_cold --at
-temp=-40,125 -j 1`, part of `make comparator-noise`; the rest of that target has not been run yet.
+The ss_cold lines are from `signoff sim signoff/vicslope.toml comparator_noise --corner ss_cold --at
+temp=-40,125 -j 1`, part of `make comparator-noise`. The target's tt and ff_hot runs at the other
+temperature have not been run yet.
 
 The comparator misses the specification's 150 uV at ff_hot, as the design review's M1 found, and
 signoff/pending carries the row. The latch term there is as large as the preamp's, so the gain ahead of
