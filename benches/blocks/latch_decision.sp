@@ -23,15 +23,24 @@ rclk clk_s clk 500
 vdiff d 0 pwl(0 {big} 25.5n {big} 25.6n {-small} 75.5n {-small} 75.6n {small})
 
 * PREAMP OUTPUT NETWORK
-* Each input is the preamp's load, half of the 100 uA tail into its rppd and pole capacitor. A third
-* rppd carries 50 uA alone and scales the currents, so the settled difference is v(d) at every
-* corner while the common mode follows the load resistance.
-iref 0 ref 50u
-xrref ref 0 0 rppd w=1u l=19.6u b=0
-bip 0 inp i=50u*(1+v(d)/(2*v(ref)))
-bin 0 inn i=50u*(1-v(d)/(2*v(ref)))
-xrp inp 0 0 rppd w=1u l=19.6u b=0
-xrn inn 0 0 rppd w=1u l=19.6u b=0
+* Each input is a second-stage load, half of the 60 uA tail into four 2.6 kOhm rppd units and a pole
+* capacitor. A third string carries 30 uA alone and scales the currents, so the settled difference is
+* v(d) at every corner while the common mode follows the load resistance.
+iref 0 ref 30u
+xrref1 ref ref1 0 rppd w=1u l=9.8u b=0
+xrref2 ref1 ref2 0 rppd w=1u l=9.8u b=0
+xrref3 ref2 ref3 0 rppd w=1u l=9.8u b=0
+xrref4 ref3 0 0 rppd w=1u l=9.8u b=0
+bip 0 inp i=30u*(1+v(d)/(2*v(ref)))
+bin 0 inn i=30u*(1-v(d)/(2*v(ref)))
+xrp1 inp rp1 0 rppd w=1u l=9.8u b=0
+xrp2 rp1 rp2 0 rppd w=1u l=9.8u b=0
+xrp3 rp2 rp3 0 rppd w=1u l=9.8u b=0
+xrp4 rp3 0 0 rppd w=1u l=9.8u b=0
+xrn1 inn rn1 0 rppd w=1u l=9.8u b=0
+xrn2 rn1 rn2 0 rppd w=1u l=9.8u b=0
+xrn3 rn2 rn3 0 rppd w=1u l=9.8u b=0
+xrn4 rn3 0 0 rppd w=1u l=9.8u b=0
 xcp inp 0 cap_cmim w=20.5u l=20.5u
 xcn inn 0 cap_cmim w=20.5u l=20.5u
 xwp inp 0 cparasitic c=15f

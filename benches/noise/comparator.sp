@@ -11,16 +11,24 @@ iiref vdda iref 10u
 riref vdda iref 1G
 
 * INPUTS
-* The ramp side reaches the preamp from the 1.0 V range's bank through the connect switch, and the
-* held side sits on the hold capacitor, each fed from its source through 1 kOhm.
+* Held, released and connected, as at a crossing: the ramp side reaches the preamp from the 1.0 V
+* range's bank through the sample-and-hold's connect switch, and the held side sits on its hold
+* capacitor. Each is fed from its source through 1 kOhm.
 vsp sp 0 dc {vcm+vdiff/2} ac 0.5
 rsp sp bank 1k
-cbank bank 0 10.4p
-rcon bank inp 1.2k
-xwpin inp 0 cparasitic c=15f
+xc1a bank 0 cap_cmim w=41.26u l=41.26u
+xc1b bank 0 cap_cmim w=41.26u l=41.26u
+xc1c bank 0 cap_cmim w=41.26u l=41.26u
+xc1d bank 0 cap_cmim w=41.26u l=41.26u
 vsn sn 0 dc {vcm-vdiff/2} ac 0.5 180
 rsn sn inn 1k
-chold inn 0 8p
+vsmp smp 0 0
+vsmpb smpb 0 {vdd}
+vsel sel 0 {vdd}
+vselb selb 0 0
+vrstg rstg 0 0
+xsh sn bank inn inp smp smpb sel selb rstg vdda 0 sample_hold
+xwpin inp 0 cparasitic c=15f
 xwhold inn 0 cparasitic c=30f
 
 * COUNT CLOCK
