@@ -33,6 +33,9 @@ xadc vin vrst iref clk smp sel ramp_rst c2_on comp vdda vddd 0 vicslope
 * The preamp's differential output, masked until just after release.
 bdif dif 0 v=time > 352n ? v(xadc.xcmp.outp)-v(xadc.xcmp.outn) : -1
 .ic v(xadc.xcmp.q)=0 v(xadc.xcmp.qb)={vdd}
+* Crossing times are read to a hundredth of an LSB, so this deck keeps the tighter tolerance
+* that the whole-circuit runs leave.
+.option method=gear reltol=1e-4
 
 .control
 save dif xadc.vramp

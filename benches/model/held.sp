@@ -32,6 +32,9 @@ xsh vin vr vh vpin smp smpb sel selb rst vdda 0 sample_hold
 xr vbp vbpc rst c2on vrst vr vdda 0 ramp
 xp vpin vh outp outn vbpa vbpca vdda 0 preamp
 
+* Crossing times are read to a hundredth of an LSB, so this deck keeps the tighter tolerance
+* that the whole-circuit runs leave.
+.option method=gear reltol=1e-4
 .control
 save vh vr
 compose levels_1v0 values 0.2005 0.202 0.205 0.21 0.22 0.25 0.3 0.4 0.6 0.8 1.0 1.2
