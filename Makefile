@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
 PYTHON ?= python3
 
-.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes flow model model-convert comparator-noise
+.PHONY: all gmid gmid-plot rtl layout merged rules test signoff convert clean crossings trip-mismatch conversion-extremes flow model model-convert comparator-noise staircase
 
 all: gmid rtl layout merged model flow
 
@@ -97,3 +97,8 @@ comparator-noise: all
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim signoff/vicslope.toml comparator_noise --corner $$corner --at temp=-40,125 -j 1 --out build/comparator_noise/$$corner || exit 1; \
 	done
+
+# Transistor codes over eight codes of the 0.5 V range near 0.45 V in quarter-LSB steps, against the
+# model's, at typical. About 150 CPU-minutes on six workers.
+staircase: all
+	signoff sim signoff/vicslope.toml staircase --corner tt --out build/staircase
