@@ -86,12 +86,20 @@ def run_spice(run, text, label):
     (run / "run.sp").write_text(text)
     environment = dict(os.environ, HOME=str(run))
     with open(run / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
-                                env=environment)
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
+                                   env=environment)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    (run / "cpu_s").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
     log_text = (run / "run.log").read_text()
-    if result.returncode != 0 or re.search(r"^\s*Error", log_text, re.MULTILINE | re.IGNORECASE):
+    if process.returncode != 0 or re.search(r"^\s*Error", log_text, re.MULTILINE | re.IGNORECASE):
         raise RuntimeError(f"the {label} simulation failed, see {run / 'run.log'}")
     return log_text
+
+
+def cpu_seconds(run):
+    """CPU time of the ngspice runs in run and the folders below it."""
+    return sum(float(path.read_text()) for path in Path(run).rglob("cpu_s"))
 
 
 def simulate(name, folder, header, netlist):
