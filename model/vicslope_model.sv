@@ -12,18 +12,20 @@ module vicslope_model (
 );
 
   localparam int MAX_POINTS = 64;
-  localparam int TABLES = 5;
+  localparam int TABLES = 7;
   localparam int DELAY = 0;
   localparam int SHAPE = 1;  // SHAPE + range, range 0 is 1v0
   localparam int HELD = 3;  // HELD + range
+  localparam int RAMP_NOISE = 5;  // RAMP_NOISE + range, in uV
   localparam real TWO_PI = 6.283185307179586;
 
   // PARAMETERS
   real period_ns;
-  real noise_v;
+  real comparator_v;  // on every decision
   real offset_v;
   real slope_v_per_ns[2];
   real start_v[2];
+  real ktc_v[2];  // hold and bank, frozen for a conversion
   real table_level[TABLES][MAX_POINTS];
   real table_value[TABLES][MAX_POINTS];
   int  table_points[TABLES];
@@ -39,6 +41,7 @@ module vicslope_model (
   real  held_v;
   real  crossing_ns;
   real  zero_ns;
+  real  frozen_v;  // kT/C and ramp source noise at the crossing
 
   // FILE READER
   string path;
@@ -143,12 +146,14 @@ module vicslope_model (
     string line;
     int    section = -1;  // -1 before the first range line
     bit    seen_period = 1'b0;
-    bit    seen_noise = 1'b0;
+    bit    seen_comparator = 1'b0;
     bit    seen_offset = 1'b0;
     bit    seen_range[2] = '{1'b0, 1'b0};
     bit    seen_slope[2] = '{1'b0, 1'b0};
     bit    seen_start[2] = '{1'b0, 1'b0};
-    real   noise_uv;
+    bit    seen_ktc[2] = '{1'b0, 1'b0};
+    real   comparator_uv;
+    real   ktc_uv[2];
     real   offset_mv;
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=PATH given");
@@ -173,9 +178,9 @@ module vicslope_model (
         if (words[0] == "period_ns") begin
           period_ns = scalar(seen_period);
           seen_period = 1'b1;
-        end else if (words[0] == "noise_uv") begin
-          noise_uv = scalar(seen_noise);
-          seen_noise = 1'b1;
+        end else if (words[0] == "comparator_uv") begin
+          comparator_uv = scalar(seen_comparator);
+          seen_comparator = 1'b1;
         end else if (words[0] == "offset_mv") begin
           offset_mv = scalar(seen_offset);
           seen_offset = 1'b1;
@@ -195,6 +200,11 @@ module vicslope_model (
           add_point(SHAPE + section);
         end else if (words[0] == "held") begin
           add_point(HELD + section);
+        end else if (words[0] == "ktc_uv") begin
+          ktc_uv[section] = scalar(seen_ktc[section]);
+          seen_ktc[section] = 1'b1;
+        end else if (words[0] == "ramp_noise") begin
+          add_point(RAMP_NOISE + section);
         end else begin
           fail($sformatf("unknown key '%s' in a range", words[0]));
         end
@@ -204,20 +214,26 @@ module vicslope_model (
 
     // COMPLETENESS
     line_number = 0;
-    if (!seen_period || !seen_noise || !seen_offset) fail("period_ns, noise_uv and offset_mv are required");
+    if (!seen_period || !seen_comparator || !seen_offset)
+      fail("period_ns, comparator_uv and offset_mv are required");
     if (period_ns <= 0.0) fail("period_ns must be positive");
-    if (noise_uv < 0.0) fail("noise_uv must not be negative");
+    if (comparator_uv < 0.0) fail("comparator_uv must not be negative");
     if (table_points[DELAY] < 2) fail("at least two delay points are required");
     for (int range_index = 0; range_index < 2; range_index++) begin
       if (!seen_range[range_index] || !seen_slope[range_index] || !seen_start[range_index] ||
-          table_points[SHAPE+range_index] < 2 || table_points[HELD+range_index] < 2)
-        fail($sformatf("range %s needs slope_mv_per_ns, start_v and two shape and held points",
+          !seen_ktc[range_index] || table_points[SHAPE+range_index] < 2 ||
+          table_points[HELD+range_index] < 2 || table_points[RAMP_NOISE+range_index] < 2)
+        fail($sformatf("range %s needs slope_mv_per_ns, start_v, ktc_uv and two shape, held and ramp_noise points",
                        range_index == 0 ? "1v0" : "0v5"));
       if (slope_v_per_ns[range_index] <= 0.0) fail("slope_mv_per_ns must be positive");
+      if (ktc_uv[range_index] < 0.0) fail("ktc_uv must not be negative");
+      for (int point = 0; point < table_points[RAMP_NOISE+range_index]; point++)
+        if (table_value[RAMP_NOISE+range_index][point] < 0.0) fail("ramp_noise must not be negative");
+      ktc_v[range_index] = 1.0e-6 * ktc_uv[range_index];
     end
 
-    noise_v  = 1.0e-6 * noise_uv;
-    offset_v = 1.0e-3 * offset_mv;
+    comparator_v = 1.0e-6 * comparator_uv;
+    offset_v     = 1.0e-3 * offset_mv;
   endtask
 
   // SETTINGS
@@ -271,11 +287,18 @@ module vicslope_model (
     return (real'(bits) + 0.5) / 9007199254740992.0;
   endfunction
 
-  function automatic real noise();
+  function automatic real gaussian(input real sigma);
     real radius;
-    if (!noise_on || noise_v == 0.0) return 0.0;
+    if (!noise_on || sigma == 0.0) return 0.0;
     radius = $sqrt(-2.0 * $ln(uniform()));
-    return noise_v * radius * $cos(TWO_PI * uniform());
+    return sigma * radius * $cos(TWO_PI * uniform());
+  endfunction
+
+  // The comparator's noise is drawn on every decision. The hold's and the bank's kT/C and the ramp
+  // source's integrated noise are drawn once at release, with the source's term at the held level.
+  function automatic real frozen_sigma(input int range_index, input real level);
+    real ramp_v = 1.0e-6 * interpolate(RAMP_NOISE + range_index, level);
+    return $sqrt(ktc_v[range_index] * ktc_v[range_index] + ramp_v * ramp_v);
   endfunction
 
   // HOLD, RAMP AND LATCH
@@ -288,7 +311,7 @@ module vicslope_model (
 
     if (!sel) begin
       edges = 0;
-      comp <= offset_v + noise() > 0.0;
+      comp <= offset_v + gaussian(comparator_v) > 0.0;
     end else if (ramp_rst) begin
       edges = 0;
       comp <= 1'b0;
@@ -299,8 +322,10 @@ module vicslope_model (
         crossing_ns = (held_v - start_v[range_held]) / slope_v_per_ns[range_held] +
                       interpolate(SHAPE + range_held, held_v);
         zero_ns     = crossing_ns + interpolate(DELAY, held_v);
+        frozen_v    = gaussian(frozen_sigma(range_held, held_v));
       end
-      comp <= slope_v_per_ns[range_held] * (edges * period_ns - zero_ns) + offset_v + noise() > 0.0;
+      comp <= slope_v_per_ns[range_held] * (edges * period_ns - zero_ns) + offset_v + frozen_v +
+              gaussian(comparator_v) > 0.0;
     end
   end
 

@@ -74,7 +74,9 @@ module vicslope_logic_tb;
   // MODEL PARAMETERS
   // The reference reads the same file and plusargs as the model, so both use the same numbers.
   real period_ns;
-  real noise_v;
+  real comparator_v;
+  real ktc_v[0:1];
+  real ramp_noise_v[0:1];  // largest of the range's table
   real offset_v;
   real slope[0:1];  // V/ns
   real start_level[0:1];  // V
@@ -115,7 +117,9 @@ module vicslope_logic_tb;
 
     for (int index = 0; index < 5; index++) table_size[index] = 0;
     period_ns = -1.0;
-    noise_v = -1.0;
+    comparator_v = -1.0;
+    ktc_v = '{-1.0, -1.0};
+    ramp_noise_v = '{0.0, 0.0};
     offset_v = 1.0e9;
     slope = '{-1.0, -1.0};
     start_level = '{-1.0, -1.0};
@@ -139,11 +143,14 @@ module vicslope_logic_tb;
         continue;
       end
 
-      if (key == "delay" || key == "shape" || key == "held") begin
+      if (key == "delay" || key == "shape" || key == "held" || key == "ramp_noise") begin
         if ($sscanf(line, "%s %f %f %s", key, first, second, extra) != 3)
           $fatal(1, "bad table line: %s", line);
         if (key == "delay") add_point(DELAY_TABLE, first, second, line);
         else if (range_index < 0) $fatal(1, "table outside a range: %s", line);
+        else if (key == "ramp_noise") begin
+          if (second * 1.0e-6 > ramp_noise_v[range_index]) ramp_noise_v[range_index] = second * 1.0e-6;
+        end
         else if (key == "shape") add_point(shape_table(range_index), first, second, line);
         else add_point(held_table(range_index), first, second, line);
         continue;
@@ -151,19 +158,20 @@ module vicslope_logic_tb;
 
       if ($sscanf(line, "%s %f %s", key, first, extra) != 2) $fatal(1, "bad line: %s", line);
       if (key == "period_ns") period_ns = first;
-      else if (key == "noise_uv") noise_v = first * 1.0e-6;
+      else if (key == "comparator_uv") comparator_v = first * 1.0e-6;
       else if (key == "offset_mv") offset_v = first * 1.0e-3;
       else if (range_index < 0) $fatal(1, "range key outside a range: %s", line);
       else if (key == "slope_mv_per_ns") slope[range_index] = first * 1.0e-3;
       else if (key == "start_v") start_level[range_index] = first;
+      else if (key == "ktc_uv") ktc_v[range_index] = first * 1.0e-6;
       else $fatal(1, "unknown key: %s", line);
     end
     $fclose(file);
 
-    if (period_ns <= 0.0 || noise_v < 0.0 || offset_v > 1.0e8 || table_size[DELAY_TABLE] < 2)
+    if (period_ns <= 0.0 || comparator_v < 0.0 || offset_v > 1.0e8 || table_size[DELAY_TABLE] < 2)
       $fatal(1, "%s lacks a scalar or the delay table", path);
     for (int index = 0; index < 2; index++)
-      if (slope[index] <= 0.0 || start_level[index] < 0.0 ||
+      if (slope[index] <= 0.0 || start_level[index] < 0.0 || ktc_v[index] < 0.0 ||
           table_size[shape_table(index)] < 2 || table_size[held_table(index)] < 2)
         $fatal(1, "%s lacks a key of range %0d", path, index);
   endtask
@@ -172,17 +180,25 @@ module vicslope_logic_tb;
     string path;
     real offset_mv;
     int noise;
+    real noise_v;
+    real worst_v = 0.0;
 
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=PATH");
     read_parameters(path);
     if ($value$plusargs("offset_mv=%f", offset_mv)) offset_v = offset_mv * 1.0e-3;
     exact = $value$plusargs("noise=%d", noise) && noise == 0;
     listing = $test$plusargs("list");
-    for (int index = 0; index < 2; index++)
+
+    // Largest noise of each range, at the top of its ramp noise table
+    for (int index = 0; index < 2; index++) begin
+      noise_v = $sqrt(comparator_v * comparator_v + ktc_v[index] * ktc_v[index] +
+                      ramp_noise_v[index] * ramp_noise_v[index]);
       if (!exact && 5.0 * noise_v > slope[index] * period_ns)
         $fatal(1, "noise of %.1f uV is too large for a bound of one count", noise_v * 1.0e6);
+      if (noise_v > worst_v) worst_v = noise_v;
+    end
     if (exact) $display("parameters %s, offset %.3f mV, noise off", path, offset_v * 1.0e3);
-    else $display("parameters %s, offset %.3f mV, noise %.1f uV", path, offset_v * 1.0e3, noise_v * 1.0e6);
+    else $display("parameters %s, offset %.3f mV, noise up to %.1f uV", path, offset_v * 1.0e3, worst_v * 1.0e6);
   endtask
 
   // REFERENCE

@@ -180,6 +180,43 @@ def test_noise_spreads_codes_as_its_sigma(verilator_binary, range_, slope):
     assert abs(spread / expected_spread - 1.0) < 0.1
 
 
+def frozen_spread(vin, slope_mv_per_ns, sigma_mv):
+    # Noise X drawn once at release gives code floor((tz - X / slope) / 10) + 3.
+    zero_ns = (vin - 0.195) / (slope_mv_per_ns * 1e-3) + 2.0
+    codes = np.arange(3, 1283)
+
+    def earlier(time_ns):
+        return 0.5 * (1.0 - math.erf(slope_mv_per_ns * (zero_ns - time_ns) / (sigma_mv * math.sqrt(2.0))))
+
+    probability = np.array([earlier(10.0 * (code - 2)) - earlier(10.0 * (code - 3)) for code in codes])
+    mean = np.sum(codes * probability)
+    return mean, math.sqrt(np.sum((codes - mean) ** 2 * probability))
+
+
+@pytest.mark.parametrize("vin, sigma_mv", [
+    (0.70, 1.0),  # ramp term 1.6 mV x 0.5 / 1.0 = 0.8 mV with 0.6 mV of kT/C: mean 519.59, spread 1.063
+    (0.45, 0.7211),  # ramp term 0.4 mV: sqrt(0.36 + 0.16) mV, mean 263.70, spread 0.793
+])
+def test_frozen_noise_grows_with_the_level(verilator_binary, vin, sigma_mv):
+    count = 4000
+    hits = model_run.histogram(verilator_binary, CASES / "ramp.params", RANGE_1V0, vin, vin, count, seed=7)
+    codes = np.arange(model_run.CODES)
+    mean = np.sum(codes * hits) / count
+    spread = math.sqrt(np.sum((codes - mean) ** 2 * hits) / count)
+    expected_mean, expected_spread = frozen_spread(vin, 0.0977, sigma_mv)
+    assert abs(mean - expected_mean) < 5 * expected_spread / math.sqrt(count)
+    assert abs(spread / expected_spread - 1.0) < 0.1
+
+
+def test_ramp_noise_table_belongs_to_its_range(verilator_binary, icarus_image):
+    # The 0.5 V range of ramp.params has no noise, so every seed gives the ideal code.
+    for seed in (1, 2, 3, 4):
+        assert both(verilator_binary, icarus_image, "ramp.params", 0.45, RANGE_0V5, seed=seed) == (525, 0)
+    noisy = {model_run.convert(verilator_binary, CASES / "ramp.params", 0.45, RANGE_1V0, seed)[0]
+             for seed in range(1, 9)}
+    assert len(noisy) > 1
+
+
 def test_noise_off_gives_the_ideal_code(verilator_binary, icarus_image):
     params = CASES / "noisy.params"
     for seed in (1, 2, 3):
@@ -191,7 +228,8 @@ def test_noise_off_gives_the_ideal_code(verilator_binary, icarus_image):
 
 # BAD PARAMETER FILES
 @pytest.mark.parametrize("params", ["missing.params", "bad_number.params", "bad_suffix.params", "bad_key.params",
-                                    "bad_order.params", "bad_repeat.params", "bad_missing.params"])
+                                    "bad_order.params", "bad_repeat.params", "bad_missing.params",
+                                    "bad_ramp_noise.params", "bad_old_noise.params", "bad_ktc.params"])
 def test_bad_parameter_file_fails(verilator_binary, icarus_image, params):
     assert not (params == "missing.params" and (CASES / params).exists())
     with pytest.raises(RuntimeError):

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import bench_post  # noqa: E402
 import measure  # noqa: E402
+import ramp_noise  # noqa: E402
 
 PERIOD_NS = 10.0
 RELEASE_NS = 350.0
@@ -29,20 +30,10 @@ BLOCKS = {
     "held": "benches/model/held.sp",
     "delay": "benches/delay.sp",
     "noise": "benches/noise.sp",
+    "ramp_noise": "benches/ramp_noise.sp",
 }
 
-# LATCH NOISE ESTIMATE
-# The latch integrates its input pair's current on fp and fn until the second stage turns on, so
-# its input-referred noise is 4kT gamma / (gm T), with gm T = (gm/ID) C V: gm/ID 4 of the pair,
-# about 20 fF on each integrating node (pair drains and overlap, second-stage gate, reset switch)
-# and a turn-on swing of 0.6 V. It is a hand estimate from the latch's sizes, not a simulation.
-LATCH_GM_ID = 4.0
-LATCH_NODE_F = 20e-15
-LATCH_SWING_V = 0.6
-LATCH_GAMMA = 1.0
-
 HELD = re.compile(r"^held\s+(1v0|0v5)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
-NOISE_LEVELS_MV = ["200", "700", "1200"]
 
 
 def spice_init(folder):
@@ -136,15 +127,25 @@ def delays(run):
     return np.array(table)
 
 
-def latch_noise_v(kelvin):
-    return math.sqrt(4 * BOLTZMANN * kelvin * LATCH_GAMMA / (LATCH_GM_ID * LATCH_NODE_F * LATCH_SWING_V))
+def preamp_noise(run):
+    """The noise row's preamp term, the worst of its levels, without the kT/C terms."""
+    return measure.read_figures((run / "run.log").read_text(), ["preamp_uv"])[0]
 
 
-def noise(run, kelvin):
-    total, *gains = measure.read_figures((run / "run.log").read_text(),
-                                         ["total_uv"] + [f"gain_cm{level}_db" for level in NOISE_LEVELS_MV])
-    latch_uv = latch_noise_v(kelvin) / 10 ** (min(gains) / 20) * 1e6
-    return total, latch_uv
+def noise_tables(params, points, kelvin):
+    """kT/C of the hold and bank and the ramp source's term against level, for each range.
+
+    The ramp source's term is zero at the ramp's start, where no time has passed, and is taken at the
+    ramp noise bench's levels with the time to the crossing from the fitted ramp.
+    """
+    ramps = {label: (block["slope_mv_per_ns"] * 1e6, block["start_v"]) for label, block in params["ranges"].items()}
+    rows = ramp_noise.evaluate(points, kelvin, params["comparator_uv"], ramps)
+    for label, block in params["ranges"].items():
+        mine = [row for row in rows if row["range"] == label]
+        block["ktc_uv"] = math.hypot(mine[-1]["hold_ktc_uv"], mine[-1]["bank_ktc_uv"])
+        block["ramp_noise"] = np.array([(block["start_v"], 0.0)] + [(row["level"], row["ramp_uv"]) for row in mine])
+        block["noise_top_uv"] = mine[-1]["total_uv"]
+    params["noise_uv"] = max(row["total_uv"] for row in rows)
 
 
 def fit_range(crossing, held, delay):
@@ -166,26 +167,30 @@ def fit_range(crossing, held, delay):
     return {"slope_mv_per_ns": slope * 1e3, "start_v": start, "shape": np.column_stack([vh, shape])}
 
 
-def fit(folder, header, netlist, kelvin, workers=1):
+def fit(folder, header, netlist, kelvin, workers=1, comparator_uv=None):
+    """Model parameters at one corner. comparator_uv is the comparator's whole noise in uV rms."""
     folder = Path(folder)
     runs = simulate_all(folder, header, netlist, workers)
     crossing_log = (runs["crossing"] / "run.log").read_text()
     held_log = (runs["held"] / "run.log").read_text()
     delay = delays(runs["delay"])
-    comparator_uv, latch_uv = noise(runs["noise"], kelvin)
-    params = {"noise_uv": math.hypot(comparator_uv, latch_uv), "comparator_uv": comparator_uv,
-              "latch_uv": latch_uv, "delay": delay, "ranges": {}}
+
+    # Without a comparator figure the noise row's preamp term stands in for it, and the latch is left out.
+    if comparator_uv is None:
+        comparator_uv = preamp_noise(runs["noise"])
+    params = {"comparator_uv": comparator_uv, "delay": delay, "ranges": {}}
     for label in ("1v0", "0v5"):
         crossing = _points(bench_post.CROSSING, crossing_log, label, bench_post.MIN_LEVELS)
         held = _points(HELD, held_log, label, 6)
         held[:, 1] -= held[:, 0]
         params["ranges"][label] = dict(fit_range(crossing, held, delay), held=held)
+    noise_tables(params, ramp_noise.read(runs["ramp_noise"]), kelvin)
     return params
 
 
-def fit_and_write(folder, header, netlist, kelvin, workers=1):
+def fit_and_write(folder, header, netlist, kelvin, workers=1, comparator_uv=None):
     """Fit in folder/blocks and write folder/model.params."""
-    params = fit(folder / "blocks", header, netlist, kelvin, workers)
+    params = fit(folder / "blocks", header, netlist, kelvin, workers, comparator_uv)
     write(params, folder / "model.params")
     return params
 
@@ -193,7 +198,7 @@ def fit_and_write(folder, header, netlist, kelvin, workers=1):
 def write(params, path):
     lines = ["# written by tools/model_fit.py from block simulations of one corner",
              f"period_ns {PERIOD_NS:g}",
-             f"noise_uv {params['noise_uv']:.6g}",
+             f"comparator_uv {params['comparator_uv']:.6g}",
              "offset_mv 0"]
     lines += [f"delay {level:.6g} {value:.6g}" for level, value in params["delay"]]
     for label, block in params["ranges"].items():
@@ -202,14 +207,18 @@ def write(params, path):
                   f"start_v {block['start_v']:.8g}"]
         lines += [f"shape {level:.8g} {value:.6g}" for level, value in block["shape"]]
         lines += [f"held {level:.8g} {value:.6g}" for level, value in block["held"]]
+        lines.append(f"ktc_uv {block['ktc_uv']:.6g}")
+        lines += [f"ramp_noise {level:.8g} {value:.6g}" for level, value in block["ramp_noise"]]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
 def figures(params):
-    lines = [f"model_noise_uv = {params['noise_uv']:.4g}", f"latch_noise_uv = {params['latch_uv']:.4g}"]
+    lines = [f"model_noise_uv = {params['noise_uv']:.4g}", f"model_comparator_noise_uv = {params['comparator_uv']:.4g}"]
     for label, block in params["ranges"].items():
         lines.append(f"slope_{label}_mv_per_us = {block['slope_mv_per_ns'] * 1e3:.5g}")
         lines.append(f"start_{label}_mv = {block['start_v'] * 1e3:.5g}")
+        lines.append(f"ramp_source_{label}_top_uv = {block['ramp_noise'][-1][1]:.4g}")
+        lines.append(f"model_noise_{label}_top_uv = {block['noise_top_uv']:.4g}")
     return lines
 
 
