@@ -19,7 +19,8 @@ vrstg rstg 0 0
 
 * RAMP NODE
 * The 1.0 V range's bank, C1 alone, driven at its bottom plate by the test source. The ramp's own
-* current source is left out because its noise integrates into the frozen kT/C term below.
+* current source is left out. Its noise, integrated from release to the crossing, grows with the level
+* and is the ramp noise bench's (benches/ramp_noise.sp), not part of the frozen kT/C term below.
 vin bank cm dc 0 ac 1
 xc1a vr bank cap_cmim w=41.26u l=41.26u
 xc1b vr bank cap_cmim w=41.26u l=41.26u

@@ -59,26 +59,30 @@ while r < 2
   while k < length(levels)
     let level = levels[k]
     alter vlvl dc = level
-    alter vin_s dc = level
+    alter vin dc = level
     let mv = level*1000
     set mv = "$&mv"
+    set volts = "$&level"
 
     * Ramp current, bank and hold capacitance at the level
     op
     let current = abs(i(vlvl))
     let imbalance = v(vhold) - v(vpin)
+    set current = "$&current"
+    set imbalance = "$&imbalance"
     ac lin 1 1meg 1meg
     let farad = 1/(2*pi*1e6*abs(v(vramp)))
+    set farad = "$&farad"
     alter @iprobe[acmag] = 0
     alter @ihprobe[acmag] = 1
     ac lin 1 1meg 1meg
     let hold_farad = 1/(2*pi*1e6*abs(v(vhold)))
     alter @iprobe[acmag] = 1
     alter @ihprobe[acmag] = 0
-    echo "ramp $range $&level $&farad $&current $&imbalance $&hold_farad"
+    echo "ramp $range $volts $farad $current $imbalance $&hold_farad"
 
     * Current noise density at the ramp node, and each device's share at the top level
-    noise v(vramp) iprobe dec 40 1k 10meg 1
+    noise v(vramp) iprobe dec 40 1k 100meg 1
     if k = length(levels) - 1
       print all
     end
