@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in it, working concrete cases
 by hand, and a second reading added three cases (S1 to S3). The built converter was then read again,
-which added four more (A1 to A4). Fitting the real-number model raised one more (M1). The table keeps each finding, its fix and what covers it now. "Not run yet" means that no test or run of this project shows the finding closed.
+which added four more (A1 to A4). Fitting the real-number model raised one more (M1), and the review of the finished converter two more that are taken up here (B2 and B3). The table keeps each finding, its fix and what covers it now. "Not run yet" means that no test or run of this project shows the finding closed.
 
 .. list-table::
    :header-rows: 1
@@ -171,8 +171,22 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
        0.6 V turn-on swing), reaches the converter's input divided by the preamp's gain of only 3 to 4,
        and the comparator's noise with it exceeds 150 uV rms at tt.
      - medium
-     - None in this design. The noise row is met as the specification defines it. The model carries the
-       latch estimate, so the density rows see the larger noise. A quieter latch or more preamp gain
-       would close it (doc/design_notes.rst).
-     - The density bench prints latch_noise_uv and model_noise_uv at every corner. No simulation of the
-       latch's noise was run.
+     - None in this design yet. The noise row is met as the specification defines it. The model's
+       comparator noise is an argument of its fit, which a simulation of the latch will fill; until then
+       the fit takes the noise row's preamp term, and the hand estimate is no longer used.
+     - Not run yet. The density bench prints model_comparator_noise_uv and model_noise_uv at every corner.
+   * - B2
+     - The 1 uA ramp source's current noise, integrated on the bank from release to the crossing, was in
+       no figure: about 50 uV at the top of the 0.5 V range and 100 uV at the top of the 1.0 V range.
+     - medium
+     - The ramp noise bench gives the term at four levels of each range, and the converter's noise
+       against level for a given comparator term. The model draws it once a conversion from a table of
+       level and uV. Degeneration of the bias and ramp mirrors is measured and proposed
+       (doc/design_notes.rst), not applied.
+     - The ramp_noise bench (no row); the density rows through the model's noise table.
+   * - B3
+     - The agreement row converted only on the 0.5 V range, so the model's 1.0 V slope, shape and held
+       table fed the density rows unchecked.
+     - medium
+     - A conversion of 1.15 V on the 1.0 V range on a worker of its own in the agreement bench.
+     - model_agreement at every corner.
