@@ -75,8 +75,11 @@ def main(argv=None):
                 key = name(vin)
                 lines += [f"transistor_{key} = {transistor[key]}", f"model_{key} = {model}"]
                 worst = max(worst, abs(model - transistor[key]))
-        lines.append(f"cpu_low_s = {model_fit.cpu_seconds(folder / 'low') + model_fit.cpu_seconds(folder / 'blocks'):.0f}")
-        lines += [f"cpu_{label}_s = {model_fit.cpu_seconds(folder / label):.0f}" for label in ("top", "full")]
+
+        # CPU time of each worker
+        seconds = {label: model_fit.cpu_seconds(folder / label) for label in RUNS}
+        seconds["low"] += model_fit.cpu_seconds(folder / "blocks")
+        lines += [f"cpu_{label}_s = {value:.0f}" for label, value in seconds.items()]
     except (OSError, RuntimeError, ValueError) as error:
         print(f"agreement.py: {error}", file=sys.stderr)
         return 1

@@ -141,10 +141,10 @@ def noise_tables(params, points, kelvin):
     ramps = {label: (block["slope_mv_per_ns"] * 1e6, block["start_v"]) for label, block in params["ranges"].items()}
     rows = ramp_noise.evaluate(points, kelvin, params["comparator_uv"], ramps)
     for label, block in params["ranges"].items():
-        mine = [row for row in rows if row["range"] == label]
-        block["ktc_uv"] = math.hypot(mine[-1]["hold_ktc_uv"], mine[-1]["bank_ktc_uv"])
-        block["ramp_noise"] = np.array([(block["start_v"], 0.0)] + [(row["level"], row["ramp_uv"]) for row in mine])
-        block["noise_top_uv"] = mine[-1]["total_uv"]
+        own = [row for row in rows if row["range"] == label]
+        block["ktc_uv"] = math.hypot(own[-1]["hold_ktc_uv"], own[-1]["bank_ktc_uv"])
+        block["ramp_noise"] = np.array([(block["start_v"], 0.0)] + [(row["level"], row["ramp_uv"]) for row in own])
+        block["noise_top_uv"] = own[-1]["total_uv"]
     params["noise_uv"] = max(row["total_uv"] for row in rows)
 
 
