@@ -472,7 +472,10 @@ At tt the model and the transistors read the same four codes of the 0.5 V range 
 at 0.205, 0.25, 0.45 and 0.69 V), and 1054 against 1053 at 1.15 V on the 1.0 V range, from a fit of the
 same corner (`signoff sim signoff/vicslope.toml agreement --corner tt`, commit 1939525). The three
 whole-circuit runs took 820 CPU-seconds each for 0.69 V and 1.15 V, and 630 for the three short
-conversions, whose worker then ran the block simulations in 123 more.
+conversions, whose worker then ran the block simulations in 123 more. At ss_cold (commit a3f20a5) the
+transistors read 48, 151, 610 and 1161 and the model 48, 151, 610 and 1162 on the 0.5 V range, and both
+read 1153 at 1.15 V, which leaves 129 counts of the window. The workers took 939, 942 and 884
+CPU-seconds, so the 1.15 V conversion adds about 16 CPU-minutes to each corner's agreement run.
 
 Ramp source noise
 -----------------
