@@ -97,10 +97,12 @@ standard cells and 0.29 mW of logic (OpenSTA on the routed netlist with its SPEF
 the logic bench run on that netlist). doc/datasheet.rst has the whole table over the corners and the
 curves.
 
-The model's comparator noise, which adds a hand estimate of the latch's own noise referred through
-the preamp's gain, is 117, 159 and 252 uV rms at ss_cold, tt and ff_hot (density bench). The
+In that run the model's comparator noise, which added a hand estimate of the latch's own noise referred
+through the preamp's gain, was 117, 159 and 252 uV rms at ss_cold, tt and ff_hot (density bench). The
 specification's noise figure leaves the latch out, and with it the comparator would miss 150 uV. This is
-design review finding M1 and a row of signoff/pending.
+design review finding M1 and a row of signoff/pending. Since then the model has dropped the hand estimate
+and takes the comparator's noise as an argument of its fit, with the hold's and the bank's kT/C and the
+ramp source's integrated noise, which grows with the level (doc/design_notes.rst, "Ramp source noise").
 
 CI took 46 minutes on 8 cores in that run, over the 30 that it aims at:
 
@@ -120,7 +122,9 @@ even when perfectly packed. Most of it is whole-circuit simulation: 17 conversio
 rows (about 8 CPU-minutes each) and, in the agreement bench, a conversion of 0.69 V on the 0.5 V range at
 each corner, about 1,100 clocks and 15 to 21 minutes on one core. The plan had budgeted three short
 conversions there. signoff starts the agreement bench after the rows ahead of it, so that conversion
-ends the spec part. The faults add the density bench at three corners.
+ends the spec part. The faults add the density bench at three corners. The agreement bench has since
+gained a conversion of 1.15 V on the 1.0 V range, on a third worker beside the 0.69 V one, which adds
+about 15 CPU-minutes a corner and has not yet been timed in CI.
 
 ## Use
 
@@ -168,7 +172,7 @@ installed from PyPI by .ci/run.
 | rtl/, tb/ | control logic, its directed testbench, the logic bench around the model, the reset test and the model's harness |
 | model/ | real-number model of the analog part |
 | flow/ | configuration, SDC and run script of the stock ORFS flow for the control logic |
-| tools/ | gm/ID tables, measurements, bench post-processing, the model's fit and runner, code-density linearity, logic power, finger merging, layout pictures, datasheet tables and plots |
+| tools/ | gm/ID tables, measurements, bench post-processing, the model's fit and runner, ramp source noise, code-density linearity, logic power, finger merging, layout pictures, datasheet tables and plots |
 | signoff/ | configurations of the converter and of the preamp, latch and down-shifter, the crossings, the locked limits copy, pending |
 | doc/ | datasheet, design review, design notes, gm/ID curves, layout pictures and the datasheet's plots |
 | tests/ | pytest, own test inputs in tests/cases/, and the planted faults in tests/faults/ |
