@@ -189,14 +189,15 @@ Comparator noise
 
 ngspice has no periodic noise analysis, so the comparator's noise is an estimate. The noise row takes
 the preamplifier's output noise from .noise, 1 kHz to 500 MHz, over its DC gain, with the hold's and
-the ramp bank's kT/C. The model adds the latch's own noise referred through the preamplifier's gain. The
-latch integrates its input pair's current on two nodes until the second stage turns on, so its
-input-referred noise is estimated as sqrt(4 kT gamma / (gm T)), with gm T = (gm/ID) C V: gm/ID of 4,
-about 20 fF on each integrating node and a turn-on swing of 0.6 V, taken from the latch's sizes and
-extraction, and gamma of 1. That is about 0.6 mV at the latch, or 104 to 230 uV at the input over the
-corners, since the preamplifier's gain is only 3 to 4. It is a hand estimate and not a simulation. With
-it the comparator's noise exceeds the 150 uV of the specification's main figure, whose estimate leaves
-the latch out (see doc/design_notes.rst).
+the ramp bank's kT/C. The latch's own noise is not in that figure and has not been simulated yet; a
+hand estimate put it at 104 to 230 uV at the input over the corners, since the preamplifier's gain is
+only 3 to 4, which would take the comparator over the 150 uV of the specification's main figure.
+
+The ramp source's current noise, integrated on the bank from release to the crossing, adds a term that
+grows with the input level. On the schematic it is about 49 uV at the top of the 0.5 V range and 94 uV
+at the top of the 1.0 V range at tt, and 53 and 100 uV at ff_hot (ramp noise bench, from 1 kHz). The
+converter's noise is the root sum square of the comparator's, the two kT/C terms and this term, and the
+model draws it that way (see doc/design_notes.rst).
 
 Curves
 ------

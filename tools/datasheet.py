@@ -201,7 +201,7 @@ def characteristics(folder, run):
                          f"{values[f'offset_{label}_lsb']:.4g}", "", "", "LSB", "model"))
             rows.append((f"gain error, {label[0]}.{label[2]} V range, {corner}", "",
                          f"{values[f'gain_error_{label}_pct']:.4g}", "", "", "%", "model"))
-        rows.append((f"comparator noise with the latch estimate, {corner}", "",
+        rows.append((f"converter noise at the top of the 1.0 V range, {corner}", "",
                      f"{values['model_noise_uv']:.4g}", "", "", "uV rms", "model"))
 
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
