@@ -475,7 +475,10 @@ whole-circuit runs took 820 CPU-seconds each for 0.69 V and 1.15 V, and 630 for 
 conversions, whose worker then ran the block simulations in 123 more. At ss_cold (commit a3f20a5) the
 transistors read 48, 151, 610 and 1161 and the model 48, 151, 610 and 1162 on the 0.5 V range, and both
 read 1153 at 1.15 V, which leaves 129 counts of the window. The workers took 939, 942 and 884
-CPU-seconds, so the 1.15 V conversion adds about 16 CPU-minutes to each corner's agreement run.
+CPU-seconds, so the 1.15 V conversion adds about 16 CPU-minutes to each corner's agreement run. At
+ff_hot (commit 3d00f08) the transistors read 44, 129, 506 and 958 and 953 at 1.15 V, the model the same
+but 959 and 954, in 675 to 681 CPU-seconds a worker. The model's noise there is 145.6 uV at the top of
+the 1.0 V range and 115.8 uV at the top of the 0.5 V range, with 96.9 uV of comparator term.
 
 Ramp source noise
 -----------------
