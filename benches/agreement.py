@@ -59,7 +59,7 @@ def main(argv=None):
                     for label, (range_label, inputs) in RUNS.items()}
             # The block simulations follow the shortest conversion run on its worker.
             transistor = runs["low"].result()
-            params = model_fit.fit_and_write(folder, header, netlist, kelvin)
+            params = model_fit.fit_and_write(folder, header, netlist, kelvin, latch=False)
             for label in RUNS:
                 transistor.update(runs[label].result())
 

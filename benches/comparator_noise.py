@@ -11,16 +11,16 @@ sys.path.insert(0, str(ROOT / "tools"))
 import latch_noise  # noqa: E402
 import measure  # noqa: E402
 import model_fit  # noqa: E402
+import ramp_noise  # noqa: E402
 
 NOISE_ROW = "benches/noise.sp"
 
 
 def noise_row(folder, header, netlist):
-    """The noise row's own deck at this corner: its total and its gain at each level."""
+    """The noise row's own deck at this corner: its total, its preamp term and its weakest level."""
     log = model_fit.run_spice(folder / "noise_row", model_fit.compose(NOISE_ROW, header, netlist), "noise row")
-    names = [f"gain_cm{level}_db" for level in model_fit.NOISE_LEVELS_MV]
-    total, *gains = measure.read_figures(log, ["total_uv"] + names)
-    return total, dict(zip(model_fit.NOISE_LEVELS_MV, gains))
+    total, preamp = measure.read_figures(log, ["total_uv", "preamp_uv"])
+    return total, preamp, model_fit.lowest_gain_level(log)
 
 
 def main(argv=None):
@@ -33,11 +33,14 @@ def main(argv=None):
         # The check and the noise row share the two workers; the S-curve waits for the row's gains.
         with ThreadPoolExecutor(max_workers=2) as pool:
             check = pool.submit(latch_noise.ktc_check, folder, header, netlist, kelvin)
-            row_uv, gains = noise_row(folder, header, netlist)
-            level_mv = min(gains, key=gains.get)
-            latch = latch_noise.latch_term(folder, header, netlist, kelvin, int(level_mv) / 1000, workers=2,
-                                           pending=check)
+            row_uv, preamp_uv, level = noise_row(folder, header, netlist)
+            latch = latch_noise.latch_term(folder, header, netlist, kelvin, level, workers=2, pending=check)
             ktc = check.result()
+
+        # The converter's noise against level adds the ramp source's term and both kT/C terms, each
+        # frozen for a conversion, to the comparator's noise without its kT/C.
+        comparator_uv = math.hypot(preamp_uv, latch["latch_uv"])
+        converter, _ = ramp_noise.figures(folder / "ramp_noise", header, netlist, kelvin, comparator_uv)
         cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     except (OSError, RuntimeError, ValueError) as error:
         print(f"comparator_noise.py: {error}", file=sys.stderr)
@@ -48,7 +51,7 @@ def main(argv=None):
         f"ktc_check_expected_uv = {ktc['expected_uv']:.4g}",
         f"ktc_check_measured_uv = {ktc['measured_uv']:.4g}",
         f"ktc_check_error_pct = {ktc['error_pct']:.3g}",
-        f"level_mv = {level_mv}",
+        f"level_mv = {round(level * 1000)}",
         f"preamp_gain = {latch['gain']:.4g}",
         f"preamp_pole_mhz = {latch['pole_hz'] / 1e6:.4g}",
         f"trip_uv = {latch['trip_v'] * 1e6:.4g}",
@@ -66,10 +69,12 @@ def main(argv=None):
         f"latch_input_uv = {latch['latch_input_uv']:.4g}",
         f"latch_input_uv_err = {latch['latch_input_uv_err']:.3g}",
         f"noise_row_uv = {row_uv:.4g}",
+        f"preamp_uv = {preamp_uv:.4g}",
         f"total_uv = {math.hypot(row_uv, latch['latch_uv']):.4g}",
         f"total_uv_err = {latch['latch_uv'] * latch['latch_uv_err'] / math.hypot(row_uv, latch['latch_uv']):.3g}",
         f"cpu_minutes = {cpu_s / 60:.3g}",
     ]
+    lines += converter
     print("\n".join(lines))
     return 0
 

@@ -26,12 +26,14 @@ xc1a vr bank cap_cmim w=41.26u l=41.26u
 xc1b vr bank cap_cmim w=41.26u l=41.26u
 xc1c vr bank cap_cmim w=41.26u l=41.26u
 xc1d vr bank cap_cmim w=41.26u l=41.26u
-rr vr cm 100meg noisy=0
+lr vr cm 1meg
 
 * HELD NODE
-* Floats on the hold capacitor at the common mode, tied by a noiseless 100 MOhm for the operating point, because the hold switch leaks some 0.2 nA at 125 C.
+* Floats on the hold capacitor at the common mode. Both inputs are tied by 1 MH, a short for the
+* operating point and open in band, because a resistive tie lets the hold switch's leakage at 125 C
+* pull the pair tens of mV off balance.
 vhin hin 0 0.7
-rhold vhold cm 100meg noisy=0
+lhold vhold cm 1meg
 
 * PREAMP THROUGH THE SAMPLE-AND-HOLD, LOADED BY THE LATCH IN RESET
 xbias iref vbp vbpc vbpa vbpca vdda 0 bias
@@ -74,11 +76,17 @@ set ramp_uv = "$&ramp_uv"
 
 * Preamp at the bottom, middle and top of the input span
 set worst = 0
+set imbalance = 0
 foreach level 0.2 0.7 1.2
   alter vcm dc = $level
   alter vhin dc = $level
+  op
+  let offset_uv = abs(v(vpin)-v(vhold))*1e6
+  if offset_uv > $imbalance
+    set imbalance = "$&offset_uv"
+  end
   ac lin 1 1k 1k
-  let gain = abs(v(outp)-v(outn))
+  let gain = abs(v(outp)-v(outn))/abs(v(vpin)-v(vhold))
   let gain_db = db(gain)
   set gain = "$&gain"
   let mv = $level*1000
@@ -97,6 +105,7 @@ end
 
 let total_uv = sqrt($worst^2 + $hold_uv^2 + $ramp_uv^2)
 echo "preamp_uv = $worst"
+echo "imbalance_uv = $imbalance"
 echo "total_uv = $&total_uv"
 .endc
 .end

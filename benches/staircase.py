@@ -70,7 +70,7 @@ def main(argv=None):
         values = inputs()
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
             runs = [pool.submit(transistor_codes, folder, group, header, netlist) for group in groups(values)]
-            params = model_fit.fit_and_write(folder, header, netlist, kelvin)
+            params = model_fit.fit_and_write(folder, header, netlist, kelvin, latch=False)
             transistor = {}
             for run in runs:
                 transistor.update(run.result())

@@ -48,7 +48,8 @@ Ports
    * - rst_n
      - 1.2 V
      - in
-     - Asynchronous reset, active low.
+     - Reset, active low. Assertion acts at once. Release must be synchronous to clk, because the
+       logic has no reset synchroniser and its release is timed as a clk input.
    * - start
      - 1.2 V
      - in
@@ -187,17 +188,23 @@ that netlist at the same corner in the same run.
 Comparator noise
 ~~~~~~~~~~~~~~~~
 
-ngspice has no periodic noise analysis, so the comparator's noise is an estimate. The noise row takes
-the preamplifier's output noise from .noise, 1 kHz to 500 MHz, over its DC gain, with the hold's and
-the ramp bank's kT/C. The latch's own noise is not in that figure and has not been simulated yet; a
-hand estimate put it at 104 to 230 uV at the input over the corners, since the preamplifier's gain is
-only 3 to 4, which would take the comparator over the 150 uV of the specification's main figure.
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure
+here is an estimate. The specification's noise row takes the preamplifier's output noise from .noise, 1
+kHz to 500 MHz, over its DC gain, with the hold's and the ramp bank's kT/C. Its inputs are tied for DC
+only, so the pair is balanced as at a decision. That row leaves the latch out.
 
-The ramp source's current noise, integrated on the bank from release to the crossing, adds a term that
-grows with the input level. On the schematic it is about 49 uV at the top of the 0.5 V range and 94 uV
-at the top of the 1.0 V range at tt, and 53 and 100 uV at ff_hot (ramp noise bench, from 1 kHz). The
-converter's noise is the root sum square of the comparator's, the two kT/C terms and this term, and the
-model draws it that way (see doc/design_notes.rst).
+The latch's own noise is taken from an S-curve of the whole comparator in transient. Seeded Gaussian
+currents, each sized from the thermal noise of its device, run across the latch's integrating pair, its
+reset and precharge switches and its second-stage pair while the latch integrates and decides. A probit
+fit of the decisions around the trip point gives the latch's noise at the comparator's input, referred
+through the preamplifier's real gain and bandwidth. The comparator's noise is the root sum square of the
+noise row and this term.
+
+The converter's noise adds the ramp source's current noise, integrated on the bank from release to the
+crossing from 1 kHz, which grows with the input level, and uses each range's own bank for the kT/C of the
+ramp. The terms at the top of each range:
+
+.. include:: noise_terms.rst
 
 Curves
 ------

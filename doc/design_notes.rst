@@ -344,6 +344,17 @@ to 1 whenever XSPICE devices are present; `set xtrtol=7` halved the time. The th
 back to back, a bench counter of done pulses steps the input, and the run stops at the last decision,
 so a deck simulates about 4 to 5 us instead of a fixed 6.2 us.
 
+With the agreement bench's conversion on the 1.0 V range and the comparator's noise bench, the CI run
+would have taken about 50 minutes on 8 cores. A profile of 1 us of convert_1v0 at tt (ngspice's rusage)
+showed 85% of the time in device evaluation, about 200 accepted and 70 rejected timepoints a clock and
+3.6 iterations a point. The converter's configuration now runs at reltol 3e-4 instead of 1e-4, which is
+1.6 times faster. convert_1v0 at tt read the same codes (70, 145 and 252) and the same decision times to
+five digits, convert_0v5 with five mismatch samples ran through at ff_hot and ss_cold (the ff_hot sample
+that once stopped with "timestep too small" among them), and every code stayed within the rows. The
+crossing bench, however, moved its endpoint INL at ff_hot, 125 C by 0.018 LSB (0.086 to 0.104 LSB on the
+1.0 V range), so the decks that read crossings to a hundredth of an LSB (ramp, held, delay, coupling and
+range_change) keep 1e-4 by an .option line of their own.
+
 Bench counter counted a start-up glitch
 ---------------------------------------
 

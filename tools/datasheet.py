@@ -212,6 +212,40 @@ def characteristics(folder, run):
     return HEADER + f"Figures of {run}.\n\n" + "\n".join(lines) + "\n"
 
 
+# NOISE TERMS
+# Each column of the noise table and the comparator_noise figures that fill it.
+NOISE_COLUMNS = [
+    ("preamp", "preamp_uv"),
+    ("latch", "latch_uv"),
+    ("noise row", "noise_row_uv"),
+    ("comparator", "total_uv"),
+    ("hold kT/C", "hold_ktc_uv"),
+    ("bank kT/C, 0.5 V", "bank_ktc_0v5_uv"),
+    ("bank kT/C, 1.0 V", "bank_ktc_1v0_uv"),
+    ("ramp source, 0.7 V", "ramp_source_0v5_700mv_uv"),
+    ("ramp source, 1.2 V", "ramp_source_1v0_1200mv_uv"),
+    ("converter, 0.7 V", "converter_noise_0v5_700mv_uv"),
+    ("converter, 1.2 V", "converter_noise_1v0_1200mv_uv"),
+]
+
+
+def noise_terms(folder, run):
+    """The comparator's and the converter's noise terms at each corner, in uV rms."""
+    names = [name for _, name in NOISE_COLUMNS] + ["latch_uv_err"]
+    rows = [("corner", *(title for title, _ in NOISE_COLUMNS))]
+    for corner in CORNERS:
+        values = figures(folder / "spec" / "comparator_noise" / corner / "command.log", names)
+        cells = [f"{values[name]:.3g}" for _, name in NOISE_COLUMNS]
+        cells[1] += f" +- {values['latch_uv_err']:.2g}"
+        rows.append((corner, *cells))
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    lines.append(rule)
+    return HEADER + f"Noise terms in uV rms, from the comparator_noise bench of {run}.\n\n" + "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet.py", description="Datasheet plots and table from a sign-off run.")
     parser.add_argument("folder", help="signoff's output folder of vicslope (build/signoff/vicslope)")
@@ -227,6 +261,7 @@ def main(argv=None):
         plot_ramp(spec, out)
         plot_power(spec, out)
         (out / "characteristics.rst").write_text(characteristics(folder, args.run))
+        (out / "noise_terms.rst").write_text(noise_terms(folder, args.run))
     except (OSError, KeyError, ValueError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 import bench_post  # noqa: E402
 import measure  # noqa: E402
+import latch_noise  # noqa: E402
 import ramp_noise  # noqa: E402
 
 PERIOD_NS = 10.0
@@ -34,6 +35,7 @@ BLOCKS = {
 }
 
 HELD = re.compile(r"^held\s+(1v0|0v5)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+NOISE_LEVELS_MV = ["200", "700", "1200"]
 
 
 def spice_init(folder):
@@ -132,6 +134,13 @@ def preamp_noise(run):
     return measure.read_figures((run / "run.log").read_text(), ["preamp_uv"])[0]
 
 
+def lowest_gain_level(log):
+    """The noise row's level in V at which the preamp's gain is lowest, where the latch weighs most."""
+    names = [f"gain_cm{level}_db" for level in NOISE_LEVELS_MV]
+    gains = dict(zip(NOISE_LEVELS_MV, measure.read_figures(log, names)))
+    return int(min(gains, key=gains.get)) / 1000
+
+
 def noise_tables(params, points, kelvin):
     """kT/C of the hold and bank and the ramp source's term against level, for each range.
 
@@ -167,18 +176,28 @@ def fit_range(crossing, held, delay):
     return {"slope_mv_per_ns": slope * 1e3, "start_v": start, "shape": np.column_stack([vh, shape])}
 
 
-def fit(folder, header, netlist, kelvin, workers=1, comparator_uv=None):
-    """Model parameters at one corner. comparator_uv is the comparator's whole noise in uV rms."""
+def fit(folder, header, netlist, kelvin, workers=1, latch=True):
+    """Model parameters at one corner.
+
+    The comparator's noise is the noise row's preamp term with the latch's own term from an S-curve of
+    the whole comparator at the same corner. The kT/C terms are drawn once a conversion in the model,
+    so they stay out of it. Without latch the S-curve is not run and the parameters carry no noise
+    figures, for benches that run the model noiseless.
+    """
     folder = Path(folder)
     runs = simulate_all(folder, header, netlist, workers)
     crossing_log = (runs["crossing"] / "run.log").read_text()
     held_log = (runs["held"] / "run.log").read_text()
     delay = delays(runs["delay"])
 
-    # Without a comparator figure the noise row's preamp term stands in for it, and the latch is left out.
-    if comparator_uv is None:
-        comparator_uv = preamp_noise(runs["noise"])
-    params = {"comparator_uv": comparator_uv, "delay": delay, "ranges": {}}
+    preamp_uv = preamp_noise(runs["noise"])
+    latch_uv = None
+    if latch:
+        level = lowest_gain_level((runs["noise"] / "run.log").read_text())
+        latch_uv = latch_noise.latch_term(folder, header, netlist, kelvin, level, workers)["latch_uv"]
+    comparator_uv = preamp_uv if latch_uv is None else math.hypot(preamp_uv, latch_uv)
+    params = {"comparator_uv": comparator_uv, "preamp_uv": preamp_uv, "latch_uv": latch_uv, "delay": delay,
+              "ranges": {}}
     for label in ("1v0", "0v5"):
         crossing = _points(bench_post.CROSSING, crossing_log, label, bench_post.MIN_LEVELS)
         held = _points(HELD, held_log, label, 6)
@@ -188,9 +207,9 @@ def fit(folder, header, netlist, kelvin, workers=1, comparator_uv=None):
     return params
 
 
-def fit_and_write(folder, header, netlist, kelvin, workers=1, comparator_uv=None):
+def fit_and_write(folder, header, netlist, kelvin, workers=1, latch=True):
     """Fit in folder/blocks and write folder/model.params."""
-    params = fit(folder / "blocks", header, netlist, kelvin, workers, comparator_uv)
+    params = fit(folder / "blocks", header, netlist, kelvin, workers, latch)
     write(params, folder / "model.params")
     return params
 
@@ -213,12 +232,16 @@ def write(params, path):
 
 
 def figures(params):
-    lines = [f"model_noise_uv = {params['noise_uv']:.4g}", f"model_comparator_noise_uv = {params['comparator_uv']:.4g}"]
+    lines = []
     for label, block in params["ranges"].items():
         lines.append(f"slope_{label}_mv_per_us = {block['slope_mv_per_ns'] * 1e3:.5g}")
         lines.append(f"start_{label}_mv = {block['start_v'] * 1e3:.5g}")
         lines.append(f"ramp_source_{label}_top_uv = {block['ramp_noise'][-1][1]:.4g}")
-        lines.append(f"model_noise_{label}_top_uv = {block['noise_top_uv']:.4g}")
+    if params["latch_uv"] is None:
+        return lines
+    lines += [f"model_preamp_noise_uv = {params['preamp_uv']:.4g}", f"model_latch_noise_uv = {params['latch_uv']:.4g}",
+              f"model_comparator_noise_uv = {params['comparator_uv']:.4g}", f"model_noise_uv = {params['noise_uv']:.4g}"]
+    lines += [f"model_noise_{label}_top_uv = {block['noise_top_uv']:.4g}" for label, block in params["ranges"].items()]
     return lines
 
 
