@@ -515,7 +515,7 @@ Comparator noise with the latch
 -------------------------------
 
 The noise row follows the specification's estimate, the preamp's .noise over its DC gain with the hold's
-and the ramp's kT/C. The model adds an estimate of the latch's own noise referred through the preamp's
+and the ramp's kT/C. The model first added an estimate of the latch's own noise referred through the preamp's
 gain (tools/model_fit.py). The latch integrates its input pair's current on fp and fn until the second
 stage turns on, so its input-referred noise is sqrt(4 kT gamma / (gm T)) with gm T = (gm/ID) C V. With
 gm/ID of 4, 20 fF on each integrating node (pair drains and overlap, the second stage's gate and the
@@ -525,7 +525,8 @@ ff_hot, and the model's comparator noise comes to 117, 159 and 252 uV rms (densi
 run at 8822313). That is above the 150 uV of the
 specification's main figure, whose estimate leaves the latch out. A quieter latch (larger integrating
 nodes) or more preamp gain would close it, at the cost of the latch's decision time or the preamp's pole.
-This estimate is by hand; the simulated figure is in the next section.
+This estimate was by hand, and the model no longer uses it. The simulated figure is in the next
+section.
 
 Latch noise by simulation
 -------------------------
@@ -533,8 +534,10 @@ Latch noise by simulation
 The command bench benches/comparator_noise.py (tools/latch_noise.py) measures the latch's own noise
 on the whole comparator: the merged preamp, the extracted latch and down-shifter, the count clock at
 1.2 V with 100 ps edges through the converter's inverter and up-shifter, and comp loaded by the logic's
-input buffer. The ramp side is fed through 1 kOhm, the 10.4 pF bank and 1.2 kOhm of connect switch, and
-the held side through 1 kOhm onto 8 pF. The bench works as follows:
+input buffer. The ramp side is fed through 1 kOhm onto the 1.0 V range's bank (four cap_cmim units) and
+reaches the preamp through the sample-and-hold's connect switch, and the held side is fed through 1 kOhm
+onto the sample-and-hold's own 8 pF. The first cut stood a 1.2 kOhm resistor in for the switch and ideal
+capacitors for the bank and hold, which is not the state of a crossing. The bench works as follows:
 
 - The noise row's deck (benches/noise.sp) runs at the same corner, and the S-curve is taken at the level
   where its preamp gain is lowest (0.2 V at tt and ff_hot).
@@ -603,15 +606,15 @@ The ss_cold lines are from `signoff sim signoff/vicslope.toml comparator_noise -
 temp=-40,125 -j 1`, part of `make comparator-noise`. The target's tt and ff_hot runs at the other
 temperature have not been run yet.
 
-The comparator misses the specification's 150 uV at ff_hot, as the design review's M1 found, and
-signoff/pending carries the row. The latch term there is as large as the preamp's, so the gain ahead of
-the latch must rise or the latch must get quieter. The earlier S-curve of the schematic latch read 554 +-
+With the one-stage preamp the comparator missed the specification's 150 uV at ff_hot, as the design
+review's M1 found. The latch term there was as large as the preamp's, so the gain ahead of the latch had
+to rise or the latch had to get quieter. The earlier S-curve of the schematic latch read 554 +-
 48 uV at the latch's input at tt; the extracted latch in the clocked comparator reads 413 +- 43 uV.
 
 Linear interpolation between the samples cuts the noise above about a quarter of the sample rate, so
 the kT/C check reads a few percent low, more at ff_hot where the switch is faster. The latch's reset term
-is read low by about as much. The rows run at tt and ff_hot only, because each run costs about six
-CPU-minutes; `make comparator-noise` runs every corner at -40 and 125 C.
+is read low by about as much. The rows run at tt, ss_cold and ff_hot, each at its own temperature,
+because each run costs about eight CPU-minutes; `make comparator-noise` runs every corner at -40 and 125 C.
 
 These figures are of the one-stage preamp. The design review then measured the latch's noise with a
 transient-noise S-curve (about 550 uV at its input), which confirmed the estimate, and the preamp got a
@@ -738,8 +741,11 @@ switch's leakage leaves vpin - vhold at -50.4, -37.8 and -30.2 mV at 0.2, 0.7 an
 that run's deck). The one-stage preamp lost only about 1 dB of gain there, but the two stages saturate
 at about 20 mV, and the outputs sit 0.40 to 0.52 V apart. No decision sees that state. The same deck with
 1 MH ties in place of the 100 MOhm resistors, run as a copy outside the project, read 62.0 uV rms, with a
-gain of 23.5 dB. The deck's ties are design review finding B1, and the row needs that fix before it can
-judge this preamp at 125 C.
+gain of 23.5 dB. The deck's ties are design review finding B1. benches/noise.sp now ties both inputs
+through 1 MH, refers the gain to vpin - vhold and prints the largest imbalance of its three operating
+points (own row noise_imbalance, at most 1 mV). With the one-stage preamp the fix alone took the row at
+ff_hot, 125 C from 103.5 to 88.2 uV (imbalance 0.11 uV), and with the two stages it reads 60.6 uV at 23.8
+dB of gain (signoff sim of noise at ff_hot, before and after the merge of the second stage).
 
 Ramp source noise
 -----------------

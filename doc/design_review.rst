@@ -3,7 +3,7 @@ Design review
 
 The plan was read against the specification by reviewers who had no part in it, working concrete cases
 by hand, and a second reading added three cases (S1 to S3). The built converter was then read again,
-which added four more (A1 to A4). Fitting the real-number model raised one more (M1), and the review of the finished converter two more that are taken up here (B2 and B3). The table keeps each finding, its fix and what covers it now. "Not run yet" means that no test or run of this project shows the finding closed.
+which added four more (A1 to A4). Fitting the real-number model raised one more (M1), which the review of the finished converter measured, and that review added B1 to B5. The table keeps each finding, its fix and what covers it now. "Not run yet" means that no test or run of this project shows the finding closed.
 
 .. list-table::
    :header-rows: 1
@@ -166,27 +166,60 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - The crossing bench prints the start shift over the inputs of 0.45 V and above
        (ramp.start_shift_1v0_lsb and ramp.start_shift_0v5_lsb, at every corner in CI).
    * - M1
-     - The specification's noise estimate leaves out the latch. The StrongARM's own noise, about 0.6 mV at
-       its input by a hand estimate (sqrt(4 kT gamma / (gm T)) with gm/ID 4, 20 fF integrating nodes and a
-       0.6 V turn-on swing), reaches the converter's input divided by the preamp's gain of only 3 to 4,
-       and the comparator's noise with it exceeds 150 uV rms at tt.
+     - The specification's noise estimate leaves out the latch. An S-curve of the latch put its own noise
+       at about 550 uV at its input, which the one-stage preamp's gain of 3.2 to 4.3 divides too little:
+       the comparator read about 146 uV at tt and 190 uV at ff_hot, 125 C.
+     - high
+     - A second resistively loaded PMOS stage in the preamp (60 uA, 10.4 kOhm loads, the latch's common
+       mode kept near 0.3 V), which raises the gain ahead of the latch to 15.5 at ff_hot, 125 C and 25.5
+       at tt, and lowers the bandwidth to 13 to 18 MHz. Weighed against NMOS current sinks beside the
+       loads and a larger latch (doc/design_notes.rst). The preamp is redrawn with interleaved loads.
+       The model's comparator noise now holds the S-curve's term, and the hand estimate is gone.
+     - The comparator_noise bench (benches/comparator_noise.py): the noise row and the latch's term from
+       an S-curve of the whole comparator, with its kT/C construction check. Own rows comparator_noise
+       (150 uV), comparator_noise_stretch (100 uV) and latch_noise_construction (10%) at tt, ss_cold and
+       ff_hot, each at its own temperature. The other temperatures are `make comparator-noise`, outside CI.
+       The density rows through the model's noise.
+   * - B1
+     - ff_hot, 125 C: the noise bench tied the held node and the ramp node to the common mode through
+       100 MOhm, and the hold switch's leakage left the pair 30 to 50 mV off balance, a state that no
+       decision sees. With the two-stage preamp the same ties drove the noise row to 185 uV.
      - medium
-     - None in this design yet. The noise row is met as the specification defines it. The model's
-       comparator noise is an argument of its fit, which a simulation of the latch will fill; until then
-       the fit takes the noise row's preamp term, and the hand estimate is no longer used.
-     - Not run yet. The density bench prints model_comparator_noise_uv and model_noise_uv at every corner.
+     - Both ties are 1 MH, a short for the operating point and open in band. The gain is referred to
+       vpin - vhold, and the bench prints the largest imbalance of its operating points.
+     - Own row noise_imbalance (at most 1 mV) at every corner and at -40 and 125 C, beside the noise rows.
    * - B2
      - The 1 uA ramp source's current noise, integrated on the bank from release to the crossing, was in
        no figure: about 50 uV at the top of the 0.5 V range and 100 uV at the top of the 1.0 V range.
      - medium
-     - The ramp noise bench gives the term at four levels of each range, and the converter's noise
-       against level for a given comparator term. The model draws it once a conversion from a table of
-       level and uV. Degeneration of the bias and ramp mirrors is measured and proposed
-       (doc/design_notes.rst), not applied.
-     - The ramp_noise bench (no row); the density rows through the model's noise table.
+     - The ramp noise bench (benches/ramp_noise.sp, tools/ramp_noise.py) gives the term at four levels of
+       each range, and the comparator_noise bench adds it to the comparator's noise and both kT/C terms.
+       The model draws it once a conversion from a table of level and uV. Degeneration of the bias and
+       ramp mirrors was measured and is not needed at today's comparator noise (doc/design_notes.rst).
+     - Own rows converter_noise (top of the 0.5 V range) and converter_noise_1v0 (top of the 1.0 V range),
+       at most 150 uV at tt, ss_cold and ff_hot. The density rows through the model's noise table.
    * - B3
      - The agreement row converted only on the 0.5 V range, so the model's 1.0 V slope, shape and held
        table fed the density rows unchecked.
      - medium
      - A conversion of 1.15 V on the 1.0 V range on a worker of its own in the agreement bench.
      - model_agreement at every corner.
+   * - B4
+     - The crossing bench runs with the count clock held low, so a nonlinearity tied to the clock
+       (kickback onto the ramp and the held node, clk3 feedthrough, slow resolution near a crossing)
+       cannot appear in the model's density DNL.
+     - low
+     - A staircase of 32 transistor conversions in quarter-LSB steps over eight codes near 0.45 V on the
+       0.5 V range at tt, each against the model's code (benches/staircase.py).
+     - `make staircase`, outside CI, recorded in doc/design_notes.rst.
+   * - B5
+     - Lesser findings of the same review: rst_n's release was called asynchronous while the flow times it
+       as a synchronous input; the preamp's loads lay side by side; the notes gave the wrong reason for
+       the merged pair's larger offset; the delay bench drove the preamp's ramp input through 100 Ohm
+       rather than the connect switch.
+     - low
+     - The datasheet says that rst_n must be released synchronously to clk. The loads of both stages are
+       interleaved. The notes give the kit's unscaled length and width draws as the reason. The delay
+       bench drives the ramp input through the sample-and-hold's connect switch.
+     - The datasheet and design notes as written; the drawing in layout/draw.py (doc/layout_preamp.png);
+       delay_variation and delay_late_decisions.

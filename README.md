@@ -4,8 +4,8 @@ vicslope is a 10-bit single-slope ADC IP in IHP SG13G2 for slow sensor channels,
 ranges above 0.2 V: 1.0 V and 0.5 V full scale. The analog runs at 3.0 to 3.6 V on sg13_hv devices,
 rppd and cap_cmim, from -40 to 125 C, and the control logic at 1.2 V on the kit's standard cells. A
 sample-and-hold captures the input, a cascoded PMOS current source charges a range-selected capacitor
-bank from the 0.2 V reset level, and a PMOS-input preamplifier with a clocked latch compares the ramp
-with the held input on every edge of the 100 MHz count clock. The code is the raw count at the first
+bank from the 0.2 V reset level, and a two-stage PMOS-input preamplifier with a clocked latch compares
+the ramp with the held input on every edge of the 100 MHz count clock. The code is the raw count at the first
 decision. Every device is sized from the project's own gm/ID tables.
 
 ```
@@ -134,10 +134,10 @@ logic running in Icarus through ngspice's d_cosim, and prints its raw code (`RAN
 
 `make model-convert VIN=0.45 RANGE=1` converts the same input on the real-number model around the same
 RTL, in Verilator, and prints its code in well under a second. The first call fits the model's parameters
-from block simulations at typical (`signoff sim` of the model_fit bench, about a minute and a half), and
-later calls reuse them. On a fresh clone at 8822313 both commands with VIN=0.45 RANGE=1 printed code
-558, `make model-convert` after 2.4 minutes (building the model, the layouts and the fit first) and
-`make convert` after 8.2 minutes.
+from block simulations at typical (`signoff sim` of the model_fit bench, with the latch's S-curve about
+11 CPU-minutes on two workers), and later calls reuse them. On a fresh clone at 8822313, before the
+second preamp stage, both commands with VIN=0.45 RANGE=1 printed code 558. They have not been timed on a
+fresh clone since.
 
 `bash .ci/run` runs the tests: it installs what it uses, builds the gm/ID tables, the logic, the model,
 the layouts and the control logic's routed block (`make all`), runs pytest and the own rule measure
@@ -148,6 +148,10 @@ The runs outside CI are make targets, each of CPU-hours, whose results are recor
 doc/design_notes.rst: `make crossings` (each block's shortest bench at the specification's crossings),
 `make trip-mismatch` (the trip point with 30 mismatch samples at ss_cold and ff_hot) and
 `make conversion-extremes` (full scale at ss_cold and 0.2005 V at ss_cold and ff_hot, with mismatch).
+These three were run on the one-stage preamp and have not been run again since its second stage.
+`make comparator-noise` runs the comparator's noise at every corner at -40 and 125 C, and `make
+staircase` takes 32 transistor conversions in quarter-LSB steps near 0.45 V on the 0.5 V range at
+typical and compares each with the model's code.
 
 doc/datasheet.rst describes the converter as an IP user reads it. Its characteristics table and plots
 are written by tools/datasheet.py from a sign-off run's folder.
