@@ -867,6 +867,26 @@ signoff/vicslope.toml density --corner tt`).
   reached in under 1 us, and a spectrum to 10 MHz does not reach ten times 1/T. The bench now runs to
   100 MHz, and the integration fails on a spectrum that stops short.
 
+Transistor staircase against the model
+--------------------------------------
+
+The crossing bench that feeds the model runs with the count clock held low, so anything tied to the
+clock (latch kickback onto the ramp and the held node, clk3 feedthrough, slow resolution near a crossing)
+could not reach the model's density DNL. benches/staircase.py converts 32 inputs from 0.45 V up in steps
+of a quarter LSB of the 0.5 V range (0.122 mV), three back to back in each whole-circuit run, and compares
+each code with the model's, fitted at the same corner and run without noise. `make staircase` at tt with
+the two-stage preamp (`signoff sim signoff/vicslope.toml staircase --corner tt`, 174 CPU-minutes on six
+workers, 32 minutes of wall time) gave:
+
+- The transistors read codes 559 to 567. The seven whole codes inside the staircase each span 4, 3, 4, 4,
+  4, 4 and 4 steps, so their widths lie within a quarter LSB of one LSB at this resolution.
+- The model reads the same code at 30 of the 32 steps. At 0.4501 and 0.4506 V it reads one code higher
+  (560 and 561 against 559 and 560), so two of its eight transitions lie one step (a quarter LSB) early,
+  and the largest difference is one code.
+
+No clock-tied nonlinearity shows at a quarter LSB near 0.45 V. The run covers one corner and one
+region of one range only.
+
 Planted circuit fault
 ---------------------
 

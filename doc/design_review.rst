@@ -211,7 +211,7 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - low
      - A staircase of 32 transistor conversions in quarter-LSB steps over eight codes near 0.45 V on the
        0.5 V range at tt, each against the model's code (benches/staircase.py).
-     - `make staircase`, outside CI, recorded in doc/design_notes.rst.
+     - `make staircase` at tt, outside CI: 30 of 32 codes equal, two transitions a quarter LSB early in the model, largest difference one code (doc/design_notes.rst).
    * - B5
      - Lesser findings of the same review: rst_n's release was called asynchronous while the flow times it
        as a synchronous input; the preamp's loads lay side by side; the notes gave the wrong reason for
