@@ -57,9 +57,10 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
             runs = {label: pool.submit(transistor_codes, folder, label, range_label, inputs, header, netlist)
                     for label, (range_label, inputs) in RUNS.items()}
-            # The block simulations follow the shortest conversion run on its worker.
+            # The block simulations follow the shortest conversion run, three at a time, while the two
+            # long conversions go on.
             transistor = runs["low"].result()
-            params = model_fit.fit_and_write(folder, header, netlist, kelvin, latch=False)
+            params = model_fit.fit_and_write(folder, header, netlist, kelvin, workers=3, latch=False)
             for label in RUNS:
                 transistor.update(runs[label].result())
 

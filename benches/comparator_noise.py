@@ -30,11 +30,12 @@ def main(argv=None):
     try:
         folder, header, netlist, kelvin = model_fit.signoff_inputs()
 
-        # The check and the noise row share the two workers; the S-curve waits for the row's gains.
+        # The check and the noise row share two workers; the S-curve's four wait for the row's gains
+        # and the check.
         with ThreadPoolExecutor(max_workers=2) as pool:
             check = pool.submit(latch_noise.ktc_check, folder, header, netlist, kelvin)
             row_uv, preamp_uv, level = noise_row(folder, header, netlist)
-            latch = latch_noise.latch_term(folder, header, netlist, kelvin, level, workers=2, pending=check)
+            latch = latch_noise.latch_term(folder, header, netlist, kelvin, level, workers=4, pending=check)
             ktc = check.result()
 
         # The converter's noise against level adds the ramp source's term and both kT/C terms, each

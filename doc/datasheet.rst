@@ -4,8 +4,8 @@ vicslope datasheet
 vicslope is a 10-bit single-slope ADC for slow sensor channels in IHP SG13G2. It converts a held input
 of 0.2 to 1.2 V (1.0 V range) or 0.2 to 0.7 V (0.5 V range) with a 100 MHz count clock. A
 transmission-gate sample-and-hold captures the input on 8 pF, a cascoded PMOS source charges a
-range-selected capacitor bank from the 0.2 V reset level, and a PMOS-input preamplifier with a clocked
-StrongARM latch compares the ramp with the held input on every clock edge. The control logic counts
+range-selected capacitor bank from the 0.2 V reset level, and a two-stage PMOS-input preamplifier with a
+clocked latch compares the ramp with the held input on every clock edge. The control logic counts
 clocks from the ramp's release to the first decision and returns the raw count. The analog part runs at
 3.0 to 3.6 V on sg13_hv devices, rppd and cap_cmim, and the logic at 1.2 V on sg13g2_stdcell.
 

@@ -412,7 +412,7 @@ def trip_point(folder, header, netlist, level, vddd, skip):
 
 # LATCH TERM
 
-def latch_term(folder, header, netlist, kelvin, level, workers=2, pending=None):
+def latch_term(folder, header, netlist, kelvin, level, workers=2, pending=None, decisions=DECISIONS):
     """Latch noise at the comparator's input from an S-curve of the whole comparator at one level.
 
     pending, a future of the caller's own simulation, is waited for before the S-curve's workers
@@ -431,20 +431,20 @@ def latch_term(folder, header, netlist, kelvin, level, workers=2, pending=None):
 
     nets = {group: (node(GROUPS[group][3][0]), node(GROUPS[group][3][1])) for group in GROUPS}
     differences = trip + spacing * (np.arange(LEVELS) - (LEVELS - 1) / 2)
-    counted = edges(skip + DECISIONS)[skip:]
+    counted = edges(skip + decisions)[skip:]
 
     def point(index):
         rng = np.random.default_rng([SEED, index])
         lines = noise_sources(shape, counted, kelvin, rng, nets)
         made = decision_run(folder, f"level{index}", header, netlist, level, differences[index],
-                            skip + DECISIONS, vddd, lines)
+                            skip + decisions, vddd, lines)
         return int(made[skip:].sum())
 
     if pending is not None:
         pending.result()
     with ThreadPoolExecutor(max_workers=workers) as pool:
         ones = list(pool.map(point, range(LEVELS)))
-    fit = probit(differences, ones, [DECISIONS] * LEVELS)
+    fit = probit(differences, ones, [decisions] * LEVELS)
     return {"level_v": level, "trip_v": trip, "trip_runs": trip_runs, "gain": gain,
             "pole_hz": pole, "window_ns": shape["window_ns"], "skip": skip,
             "differences": differences, "ones": ones, "fit": fit,

@@ -36,6 +36,9 @@ BLOCKS = {
 
 HELD = re.compile(r"^held\s+(1v0|0v5)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 NOISE_LEVELS_MV = ["200", "700", "1200"]
+# The model's latch term takes half the decisions of the comparator_noise row's S-curve, about 14% of
+# statistical error against 10%, to keep the density bench and its planted fault short.
+LATCH_DECISIONS = 20
 
 
 def spice_init(folder):
@@ -194,7 +197,8 @@ def fit(folder, header, netlist, kelvin, workers=1, latch=True):
     latch_uv = None
     if latch:
         level = lowest_gain_level((runs["noise"] / "run.log").read_text())
-        latch_uv = latch_noise.latch_term(folder, header, netlist, kelvin, level, workers)["latch_uv"]
+        latch_uv = latch_noise.latch_term(folder, header, netlist, kelvin, level, workers,
+                                          decisions=LATCH_DECISIONS)["latch_uv"]
     comparator_uv = preamp_uv if latch_uv is None else math.hypot(preamp_uv, latch_uv)
     params = {"comparator_uv": comparator_uv, "preamp_uv": preamp_uv, "latch_uv": latch_uv, "delay": delay,
               "ranges": {}}
