@@ -355,6 +355,26 @@ crossing bench, however, moved its endpoint INL at ff_hot, 125 C by 0.018 LSB (0
 1.0 V range), so the decks that read crossings to a hundredth of an LSB (ramp, held, delay, coupling and
 range_change) keep 1e-4 by an .option line of their own.
 
+reltol 1e-3 (ngspice's default) was tried too and rejected. convert_1v0 at tt ran only 1.25 times faster
+than at 3e-4 and read 71, 146 and 253, every code one higher, because the first decision came a clock
+later.
+
+The first clean-clone CI run with the second preamp stage, the comparator-noise rows and the agreement
+bench on both ranges took 2173 s for the converter's rows and 714 s for its planted faults, about 50
+minutes in all. The rows kept the 8 cores busy (17 ngspice runs at once while the density and agreement
+benches ran), so only less CPU shortens them. The faults took long because signoff gives each of the
+three faults a third of the cores, two. The density bench at three corners, which the circuit fault
+reruns, then ran in two rounds of about six minutes, most of each the latch's S-curve. The density fit
+now uses four workers, and the model's latch term takes 20 decisions a level instead of the row's 40. The
+agreement bench's fit uses three workers, and the own noise rows come first among the own rows, so their
+multi-worker runs start while single-process runs fill the end.
+
+The next clean-clone run, at 2b2fcb2, took 2263 s for the rows and 424 s for the faults, 46.7 minutes
+in all. The faults gained what was expected, but the rows took 90 s longer, since the reordering moves
+no CPU and the cores were as busy as before. The 40 minutes set for CI are still missed. What is left to
+cut lies in the whole-circuit runs (17 convert runs of about 5 CPU-minutes, three agreement runs a corner
+of 11 to 15), and the 27% of rejected timepoints in the profile above are where we would look first.
+
 Bench counter counted a start-up glitch
 ---------------------------------------
 
@@ -731,6 +751,48 @@ Each is `signoff sim signoff/vicslope.toml BENCH --corner CORNER`, and the nomin
 `--samples 0`. In the clocked runs of the delay bench at ss_cold the latch's output moves 2.0 to
 3.4 ns after the deciding clock edge, so the comparator still decides within the clock's high half
 where it is slowest. The latch now sees 0.29 to 0.34 V of common mode instead of 0.24 to 0.28 V.
+
+With the second stage the comparator meets its noise with its latch. The comparator_noise bench of the
+clean-clone CI run at 2b2fcb2 reads, at each corner's own temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - preamp gain at 0.2 V
+     - latch at the latch's input
+     - latch at the comparator's input
+     - noise row
+     - comparator
+     - kT/C check
+   * - tt, 27 C
+     - 25.5
+     - 468 +- 47 uV
+     - 18.3 +- 1.8 uV
+     - 45.7 uV
+     - 49.2 uV
+     - +1.7%
+   * - ss_cold, -40 C
+     - 38.2
+     - 402 +- 41 uV
+     - 10.5 +- 1.1 uV
+     - 36.6 uV
+     - 38.1 uV
+     - +1.3%
+   * - ff_hot, 125 C
+     - 15.5
+     - 527 +- 53 uV
+     - 34.0 +- 3.4 uV
+     - 60.6 uV
+     - 69.5 uV
+     - -4.0%
+
+The latch's own noise at its input is about what the one-stage runs read, as it should be, and the gain
+ahead of it now divides it by 15 to 38. The worst comparator figure, 69.5 uV at ff_hot, meets the 150 uV
+of the specification's main figure and the 100 uV stretch target. The latch bench
+(benches/blocks/latch_decision.sp) now loads the latch with the second stage's output network, four
+2.6 kOhm units and a pole capacitor at 30 uA, and the latch decides within 3.67 ns at ss_cold, 125 C
+with its input at 0.34 V (signoff/latch.toml in the same run).
 
 Noise bench off balance at 125 C
 --------------------------------

@@ -147,6 +147,16 @@ def plot_power(spec, out):
 
 # CHARACTERISTICS TABLE
 
+def simple_table(rows):
+    """An RST simple table of string rows, the first of them the header."""
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    lines.append(rule)
+    return "\n".join(lines) + "\n"
+
+
 SOURCES = {
     "density": "model",
     "model_agreement": "model and transistors",
@@ -204,12 +214,7 @@ def characteristics(folder, run):
         rows.append((f"converter noise at the top of the 1.0 V range, {corner}", "",
                      f"{values['model_noise_uv']:.4g}", "", "", "uV rms", "model"))
 
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
-    lines.append(rule)
-    return HEADER + f"Figures of {run}.\n\n" + "\n".join(lines) + "\n"
+    return HEADER + f"Figures of {run}.\n\n" + simple_table(rows)
 
 
 # NOISE TERMS
@@ -238,12 +243,7 @@ def noise_terms(folder, run):
         cells = [f"{values[name]:.3g}" for _, name in NOISE_COLUMNS]
         cells[1] += f" +- {values['latch_uv_err']:.2g}"
         rows.append((corner, *cells))
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
-    lines.append(rule)
-    return HEADER + f"Noise terms in uV rms, from the comparator_noise bench of {run}.\n\n" + "\n".join(lines) + "\n"
+    return HEADER + f"Noise terms in uV rms, from the comparator_noise bench of {run}.\n\n" + simple_table(rows)
 
 
 def main(argv=None):

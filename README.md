@@ -27,12 +27,13 @@ benches. The bias, sample-and-hold, ramp and up-shifters are not drawn and are s
 
 ## Results
 
-All figures are from the clean-clone run of `bash .ci/run` on 2026-12-25 at commit 52ab88c, 8 cores,
-which exited 0. They equal those of the runs before it, at 3fad618 and 8822313. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in
-SIGNOFF PASS: DRC clean and LVS matched on the three drawn blocks, and all 23 spec items of the
-converter met. The four planted faults were caught. signoff/pending holds two rows that gate nothing:
-the missed noise stretch target, and the comparator noise with an estimate of the latch, which the
-specification's noise figure leaves out.
+All figures are from the clean-clone run of `bash .ci/run` on 2026-12-26 at commit 2b2fcb2, 8 cores,
+which exited 0. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in SIGNOFF
+PASS: DRC clean and LVS matched on the three drawn blocks, and all 28 spec items of the converter met.
+The four planted faults were caught. The run before it, at 0ee6e53, also exited 0, in about 50
+minutes, with the model's fits on fewer workers and its latch term from the row's 40 decisions a level.
+signoff/pending holds rows that gate nothing: the runs outside CI that have not been repeated since the
+preamp's second stage, and CI's own time.
 
 In the converter's transistor rows the comparator is extracted (the preamp with its parallel fingers
 merged, the latch and down-shifter as Magic writes them) and the bias, sample-and-hold, ramp and
@@ -45,34 +46,50 @@ block simulations of the same netlists at the same corner, made in the same benc
 | convert_1v0_typ, middle code after two-point correction | comparator extracted | 2 LSB | 0.06 LSB | tt |
 | convert_0v5_typ, middle code after two-point correction | comparator extracted | 2 LSB | 0.29 LSB | tt |
 | convert_0v5_corners, five mismatch samples at each corner | comparator extracted | 3 LSB | 0.79 LSB | ss_cold sample 4 |
-| noise, from .noise with hold and ramp kT/C | comparator extracted | 150 uV rms | 103.5 uV rms | ff_hot, 125 C |
-| noise_stretch | comparator extracted | 100 uV rms | 103.5 uV rms, missed | ff_hot, 125 C |
-| delay_variation | comparator extracted | 3 ns | 0.078 ns | ss_cold, -40 C |
-| delay_variation_stretch | comparator extracted | 1.5 ns | 0.078 ns | ss_cold, -40 C |
-| ramp_inl_1v0, at the crossings | comparator extracted | 0.5 LSB | 0.087 LSB | ff_hot, 125 C |
-| ramp_inl_0v5, at the crossings | comparator extracted | 0.5 LSB | 0.133 LSB | ff_hot, 125 C |
-| density_inl_1v0, 256 hits a code | model | 1 LSB | 0.150 LSB | ff_hot |
-| density_dnl_1v0 | model | 0.5 LSB | 0.110 LSB | ff_hot |
-| density_inl_0v5 | model | 1 LSB | 0.206 LSB | ff_hot |
-| density_dnl_0v5 | model | 0.5 LSB | 0.133 LSB | ff_hot |
-| model_agreement, 0.205, 0.25, 0.45 and 0.69 V on the 0.5 V range | model and comparator extracted | 2 LSB | 1 LSB | ss_cold and ff_hot (0.69 V) |
-| power, total | comparator extracted, logic routed | 2.2 mW | 1.13 mW | tt |
+| noise, from .noise with hold and ramp kT/C | comparator extracted | 150 uV rms | 60.6 uV rms | ff_hot, 125 C |
+| noise_stretch | comparator extracted | 100 uV rms | 60.6 uV rms | ff_hot, 125 C |
+| delay_variation | comparator extracted | 3 ns | 0.372 ns | ss_cold, 125 C |
+| delay_variation_stretch | comparator extracted | 1.5 ns | 0.372 ns | ss_cold, 125 C |
+| ramp_inl_1v0, at the crossings | comparator extracted | 0.5 LSB | 0.086 LSB | ff_hot, 125 C |
+| ramp_inl_0v5, at the crossings | comparator extracted | 0.5 LSB | 0.134 LSB | ff_hot, 125 C |
+| density_inl_1v0, 256 hits a code | model | 1 LSB | 0.117 LSB | ff_hot |
+| density_dnl_1v0 | model | 0.5 LSB | 0.065 LSB | ff_hot |
+| density_inl_0v5 | model | 1 LSB | 0.168 LSB | ff_hot |
+| density_dnl_0v5 | model | 0.5 LSB | 0.117 LSB | ff_hot |
+| model_agreement, 0.205, 0.25, 0.45 and 0.69 V on the 0.5 V range and 1.15 V on the 1.0 V range | model and comparator extracted | 2 LSB | 1 LSB | ss_cold and ff_hot (1.15 V) |
+| power, total | comparator extracted, logic routed | 2.2 mW | 1.325 mW | tt |
 | logic_bench, failures of the self-checking bench around the model | RTL | 0 | 0 | |
 | logic_reset, unknown outputs after reset in Icarus | RTL | 0 | 0 | |
 | flow_slack_slow, setup or hold with a 5% derate | routed | at least 0 ns | 0.285 ns (hold) | slow Liberty |
 | flow_slack_fast | routed | at least 0 ns | 0.105 ns (hold) | fast Liberty |
 | flow_route_violations | routed | 0 | 0 | |
-| preamp_noise (signoff/preamp.toml) | preamp extracted | 150 uV rms | 79.5 uV rms | ff_hot, 125 C |
+| preamp_noise (signoff/preamp.toml) | preamp extracted | 150 uV rms | 47.8 uV rms | ff_hot, 125 C |
 | latch_decision (signoff/latch.toml) | latch extracted | 5 ns | 3.67 ns | ss_cold, 125 C |
 | downshift_delay (signoff/downshift.toml) | down-shifter extracted | 2 ns | 0.65 ns | ss_cold, -40 C |
+| comparator_noise (own row), noise row and the latch's S-curve term | comparator extracted | 150 uV rms | 69.5 uV rms | ff_hot |
+| comparator_noise_stretch (own row) | comparator extracted | 100 uV rms | 69.5 uV rms | ff_hot |
+| converter_noise (own row), top of the 0.5 V range | comparator extracted | 150 uV rms | 86.0 uV rms | ff_hot |
+| converter_noise_1v0 (own row), top of the 1.0 V range | comparator extracted | 150 uV rms | 121.9 uV rms | ff_hot |
+| latch_noise_construction (own row), kT/C of the S-curve's construction | comparator extracted | 10% | -3.99% | ff_hot |
 | held_node_k (own row) | comparator extracted | 1% | -0.12% | tt |
 | held_node_curvature (own row) | comparator extracted | 0.25 LSB | 0.10 LSB | ff_hot |
-| trip_headroom (own row), mean less 3 sigma of six samples | comparator extracted | at least 2 clocks | 6.95 clocks | ff_hot |
+| trip_headroom (own row), mean less 3 sigma of six samples | comparator extracted | at least 2 clocks | 10.8 clocks | ff_hot |
 | ramp_range_change (own row) | comparator extracted | 1 LSB | 0.42 LSB | ff_hot |
+| noise_imbalance (own row), between the preamp's inputs in the noise row | comparator extracted | 1 mV | 0.11 uV | ff_hot, 125 C |
 | delay_late_decisions (own row) | comparator extracted | 0 | 0 | every corner |
 
-The crossing bench also prints the ramp's start shift over the inputs of 0.45 V and above, at most
-0.018 LSB in that run. The planted faults and what caught them:
+The comparator-noise rows run at each corner's own temperature (tt at 27 C, ss_cold at -40 C, ff_hot at
+125 C). Their terms, from the comparator_noise bench of the same run, in uV rms:
+
+| corner | preamp (noise row) | latch (S-curve) | noise row with kT/C | comparator | ramp source, top of 0.5 / 1.0 V range | converter, top of 0.5 / 1.0 V range |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 34.5 | 18.3 +- 1.8 | 45.7 | 49.2 | 49.3 / 93.7 | 68.3 / 105.8 |
+| ss_cold | 26.6 | 10.5 +- 1.1 | 36.6 | 38.1 | 45.0 / 86.2 | 57.8 / 94.2 |
+| ff_hot | 48.5 | 34.0 +- 3.4 | 60.6 | 69.5 | 53.4 / 100.2 | 86.0 / 121.9 |
+
+The preamp's gain from vpin - vhold to the latch is 25.5, 38.2 and 15.5 at tt, ss_cold and ff_hot, so
+the latch's own noise of 400 to 530 uV at its input adds 10 to 34 uV at the comparator's input. The
+planted faults and what caught them:
 
 | fault | patch | caught by |
 | --- | --- | --- |
@@ -86,45 +103,37 @@ correction:
 
 | range | inputs (V) | codes | offset | gain error |
 | --- | --- | --- | --- | --- |
-| 1.0 V | 0.23, 0.30, 0.40 | 67, 140, 245 | 37.9 LSB | +4.6% |
-| 0.5 V | 0.215, 0.25, 0.30 | 70, 145, 252 | 35.6 LSB | +2.3% |
+| 1.0 V | 0.23, 0.30, 0.40 | 71, 146, 253 | 38.9 LSB | +4.6% |
+| 0.5 V | 0.215, 0.25, 0.30 | 68, 141, 246 | 36.6 LSB | +2.3% |
 
 The offset is the ramp's start pedestal (about 35 clocks, from the kick capacitor and the preamp's gate
-charge at connect), less the held-input error, plus the logic's latency of three clocks. The model puts
-the offset at 35 to 39 LSB and the gain error at -7.9 to +14.7% over the corners (density bench), the
-largest at ss_cold with its wcs MIM. Power at tt splits into 0.84 mW from vdda, 0.005 mW in the boundary
-standard cells and 0.29 mW of logic (OpenSTA on the routed netlist with its SPEF, with the activity of
-the logic bench run on that netlist). doc/datasheet.rst has the whole table over the corners and the
-curves.
+charge at connect), less the held-input error, plus the comparator's delay of about 1.3 clocks and the
+logic's latency of three clocks. The model puts the offset at 36 to 40 LSB and the gain error at -7.9 to
++14.7% over the corners (density bench), the largest at ss_cold with its wcs MIM. Power at tt splits into
+1.031 mW from vdda, 0.005 mW in the boundary standard cells and 0.289 mW of logic (OpenSTA on the routed
+netlist with its SPEF, with the activity of the logic bench run on that netlist). doc/datasheet.rst has
+the whole table over the corners and the curves.
 
-In that run the model's comparator noise, which added a hand estimate of the latch's own noise referred
-through the preamp's gain, was 117, 159 and 252 uV rms at ss_cold, tt and ff_hot (density bench). The
-specification's noise figure leaves the latch out, and with it the comparator would miss 150 uV. This is
-design review finding M1 and a row of signoff/pending. Since then the model has dropped the hand estimate
-and takes the comparator's noise as an argument of its fit, with the hold's and the bank's kT/C and the
-ramp source's integrated noise, which grows with the level (doc/design_notes.rst, "Ramp source noise").
-
-CI took 46 minutes on 8 cores in that run, over the 30 that it aims at:
+CI took 46.7 minutes on 8 cores in that run, over the 40 minutes set for it and the 30 that it aims at:
 
 | part | time |
 | --- | --- |
-| install | 4 s |
-| build (gm/ID tables, logic, model, layouts, merged preamp netlist, routed control logic) | 64 s |
-| pytest | 21 s |
-| rules (own LU.b and wide-line measure) | under 1 s |
+| install | 3 s |
+| build (gm/ID tables, logic, model, layouts, merged preamp netlist, routed control logic) | 66 s |
+| pytest | 18 s |
+| rules (own LU.b and wide-line measure) | 1 s |
 | signoff run, preamp | 6 s |
-| signoff run, latch | 20 s |
-| signoff run, downshift | 6 s |
-| signoff run, vicslope (spec 2391 s, faults 278 s) | 2671 s |
+| signoff run, latch | 15 s |
+| signoff run, downshift | 5 s |
+| signoff run, vicslope (spec 2263 s, faults 424 s) | 2688 s |
 
-The converter's spec rows take about 275 CPU-minutes, so they need 34 minutes of wall time on 8 cores
-even when perfectly packed. Most of it is whole-circuit simulation: 17 conversion runs of the convert
-rows (about 8 CPU-minutes each) and, in the agreement bench, a conversion of 0.69 V on the 0.5 V range at
-each corner, about 1,100 clocks and 15 to 21 minutes on one core. The plan had budgeted three short
-conversions there. signoff starts the agreement bench after the rows ahead of it, so that conversion
-ends the spec part. The faults add the density bench at three corners. The agreement bench has since
-gained a conversion of 1.15 V on the 1.0 V range, on a third worker beside the 0.69 V one, which adds
-about 15 CPU-minutes a corner and has not yet been timed in CI.
+The converter's rows keep all 8 cores busy for the whole spec part, so only less CPU shortens them.
+Most of it is whole-circuit simulation: the 17 conversion runs of the convert rows (about 5 CPU-minutes
+each at the configuration's reltol of 3e-4) and the agreement bench's three conversion runs a corner
+(11 to 15 CPU-minutes each). The density bench (the model's fit with the latch's S-curve) and the
+comparator-noise bench take about 8 CPU-minutes a corner each. signoff gives each of the three planted
+faults two cores, so the circuit fault's rerun of the density bench at three corners takes two rounds.
+doc/design_notes.rst ("Whole-circuit run time") has the profile and the changes made for time.
 
 ## Use
 
