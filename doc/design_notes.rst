@@ -929,6 +929,16 @@ signoff/vicslope.toml density --corner tt`).
   reached in under 1 us, and a spectrum to 10 MHz does not reach ten times 1/T. The bench now runs to
   100 MHz, and the integration fails on a spectrum that stops short.
 
+Figures cut by a simulator note
+-------------------------------
+
+`make comparator-noise` stopped at tt, -40 C: the ramp noise deck's line for 0.525 V on the 0.5 V range
+read "4.81615E-Note: Starting dynamic gmin stepping", and the bench refused the run for a missing level.
+ngspice writes its notes to stderr unbuffered and its echo lines to a block-buffered stdout, and the
+project's command benches send both into one log, so a note can land inside a printed figure. The
+benches' runner (tools/model_fit.py, run_spice) now starts ngspice under `stdbuf -oL`, so every printed
+line leaves whole before a note. The same bench at tt and 27 C gives the same figures as before.
+
 Transistor staircase against the model
 --------------------------------------
 

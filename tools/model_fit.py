@@ -82,8 +82,9 @@ def run_spice(run, text, label):
     (run / "run.sp").write_text(text)
     environment = dict(os.environ, HOME=str(run))
     with open(run / "run.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT,
-                                   env=environment)
+        # Line-buffered, so that a note on stderr (gmin stepping) never lands inside a printed figure.
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "run.sp"], cwd=run, stdout=log,
+                                   stderr=subprocess.STDOUT, env=environment)
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
     (run / "cpu_s").write_text(f"{usage.ru_utime + usage.ru_stime:.1f}\n")
