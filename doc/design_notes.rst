@@ -238,8 +238,51 @@ conversion decks now limit the step to 0.5 ns. Adding `.option rshunt=1e12` did 
 Runs outside CI
 ---------------
 
-These runs take CPU-hours, so they are make targets rather than CI rows. Each was run once on this
-design, with the preamp, latch and down-shifter extracted and the other blocks as schematics.
+These runs take CPU-hours, so they are make targets rather than CI rows. Each was run once on the
+one-stage preamp, with the preamp, latch and down-shifter extracted and the other blocks as schematics.
+With the second stage only `make crossings` has been run again so far (below). The trip point with 30
+samples and the conversion extremes have not.
+
+`make crossings` with the two-stage preamp (`signoff sim signoff/crossings.toml BENCH --corner CORNER`
+for each bench, at ss_cold_x and ff_hot_x, each at -40 and 125 C where its rows ask) met every row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ss_cold_x
+     - ff_hot_x
+   * - noise (worst, with imbalance)
+     - 65.3 uV rms, 0.011 uV
+     - 53.5 uV rms, 0.15 uV
+   * - delay (variation, late decisions)
+     - 0.325 ns, 0
+     - 0.310 ns, 0
+   * - ramp (INL 1.0 / 0.5 V range)
+     - 0.056 / 0.073 LSB
+     - 0.067 / 0.095 LSB
+   * - coupling (k, held curvature)
+     - -0.125%, 0.015 LSB
+     - -0.057%, 0.066 LSB
+   * - range_change
+     - 0.285 LSB
+     - 0.214 LSB
+   * - trip, six samples (mean less 3 sigma)
+     - 11.7 clocks
+     - 10.5 clocks
+   * - latch (decision at 1 mV, wrong decisions)
+     - 2.39 ns, 0
+     - 2.97 ns, 0
+   * - downshift (slower edge)
+     - 0.64 ns
+     - 0.25 ns
+   * - upshift (pull-down ratio, slower edge)
+     - 8.5, 1.14 ns
+     - 29.0, 1.03 ns
+
+Note that benches/blocks/latch.sp still feeds the latch through the 5 kOhm source of the first stage's
+output, while the converter's latch now sees the second stage's 10.4 kOhm. The latch's row bench
+(benches/blocks/latch_decision.sp) has the second stage's network.
 
 Trip point with mismatch (`make trip-mismatch`, 30 samples a corner):
 
@@ -938,6 +981,9 @@ ngspice writes its notes to stderr unbuffered and its echo lines to a block-buff
 project's command benches send both into one log, so a note can land inside a printed figure. The
 benches' runner (tools/model_fit.py, run_spice) now starts ngspice under `stdbuf -oL`, so every printed
 line leaves whole before a note. The same bench at tt and 27 C gives the same figures as before.
+After the fix the bench at tt, -40 C read 40.5 uV rms for the comparator, 60.3 and 97.5 uV for the
+converter at the top of the 0.5 and 1.0 V ranges, and +3.8% for the kT/C check. The target's other
+temperatures (tt at 125 C, ss_cold at 125 C, ff_hot at -40 C) have not been run on the two-stage preamp.
 
 Transistor staircase against the model
 --------------------------------------

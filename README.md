@@ -157,7 +157,8 @@ The runs outside CI are make targets, each of CPU-hours, whose results are recor
 doc/design_notes.rst: `make crossings` (each block's shortest bench at the specification's crossings),
 `make trip-mismatch` (the trip point with 30 mismatch samples at ss_cold and ff_hot) and
 `make conversion-extremes` (full scale at ss_cold and 0.2005 V at ss_cold and ff_hot, with mismatch).
-These three were run on the one-stage preamp and have not been run again since its second stage.
+These three were run on the one-stage preamp. Since its second stage `make crossings` has been run
+again and met every row, and the other two have not.
 `make comparator-noise` runs the comparator's noise at every corner at -40 and 125 C, and `make
 staircase` takes 32 transistor conversions in quarter-LSB steps near 0.45 V on the 0.5 V range at
 typical and compares each with the model's code.
