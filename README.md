@@ -27,10 +27,10 @@ benches. The bias, sample-and-hold, ramp and up-shifters are not drawn and are s
 
 ## Results
 
-All figures are from the clean-clone run of `bash .ci/run` on 2026-12-26 at commit 2b2fcb2, 8 cores,
-which exited 0. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in SIGNOFF
+All figures are from the clean-clone run of `bash .ci/run` on 2026-12-26 at commit a75c2f2, 8 cores,
+which exited 0. The run before it, at 2b2fcb2, read the same figures in every row. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in SIGNOFF
 PASS: DRC clean and LVS matched on the three drawn blocks, and all 28 spec items of the converter met.
-The four planted faults were caught. The run before it, at 0ee6e53, also exited 0, in about 50
+The four planted faults were caught. An earlier run, at 0ee6e53, also exited 0, in about 50
 minutes, with the model's fits on fewer workers and its latch term from the row's 40 decisions a level.
 signoff/pending holds rows that gate nothing: the runs outside CI that have not been repeated since the
 preamp's second stage, and CI's own time.
@@ -114,18 +114,19 @@ logic's latency of three clocks. The model puts the offset at 36 to 40 LSB and t
 netlist with its SPEF, with the activity of the logic bench run on that netlist). doc/datasheet.rst has
 the whole table over the corners and the curves.
 
-CI took 46.7 minutes on 8 cores in that run, over the 40 minutes set for it and the 30 that it aims at:
+CI took 49.2 minutes on 8 cores in that run (46.7 at 2b2fcb2), over the 40 minutes set for it and the
+30 that it aims at:
 
 | part | time |
 | --- | --- |
-| install | 3 s |
-| build (gm/ID tables, logic, model, layouts, merged preamp netlist, routed control logic) | 66 s |
-| pytest | 18 s |
+| install | 5 s |
+| build (gm/ID tables, logic, model, layouts, merged preamp netlist, routed control logic) | 69 s |
+| pytest | 22 s |
 | rules (own LU.b and wide-line measure) | 1 s |
 | signoff run, preamp | 6 s |
-| signoff run, latch | 15 s |
+| signoff run, latch | 18 s |
 | signoff run, downshift | 5 s |
-| signoff run, vicslope (spec 2263 s, faults 424 s) | 2688 s |
+| signoff run, vicslope (spec 2392 s, faults 433 s) | 2826 s |
 
 The converter's rows keep all 8 cores busy for the whole spec part, so only less CPU shortens them.
 Most of it is whole-circuit simulation: the 17 conversion runs of the convert rows (about 5 CPU-minutes
