@@ -185,8 +185,8 @@ def fit(folder, header, netlist, kelvin, workers=1, latch=True):
 
     The comparator's noise is the noise row's preamp term with the latch's own term from an S-curve of
     the whole comparator at the same corner. The kT/C terms are drawn once a conversion in the model,
-    so they stay out of it. Without latch the S-curve is not run and the parameters carry no noise
-    figures, for benches that run the model noiseless.
+    so they stay out of it. Without latch the S-curve is not run, the comparator term is the preamp's
+    alone and figures() prints no noise figures, for benches that run the model noiseless.
     """
     folder = Path(folder)
     runs = simulate_all(folder, header, netlist, workers)
