@@ -40,11 +40,11 @@ foreach level 0.2 0.4 0.6 0.8 1.0 1.2
   alter vlvl dc = $level
   alter vph dc = $&dph
   alter @vclk[pulse] = [ 0 0 5n 100p 100p 4.9n 10n ]
-  tran 0.1n 500n 0 0.2n
+  tran 0.1n 320n 0 0.2n
   wrdata delay_$level v(ramp) v(inn) v(outp) v(outn)
   let vsup = v(vdda_s)[0]
   alter @vclk[pulse] = [ 0 $&vsup 5n 100p 100p 4.9n 10n ]
-  tran 0.1n 500n 0 0.2n
+  tran 0.1n 320n 0 0.2n
   wrdata clocked_$level v(clk3) v(q)
 end
 .endc

@@ -418,6 +418,52 @@ no CPU and the cores were as busy as before. The 40 minutes set for CI are still
 cut lies in the whole-circuit runs (17 convert runs of about 5 CPU-minutes, three agreement runs a corner
 of 11 to 15), and the 27% of rejected timepoints in the profile above are where we would look first.
 
+The run at a75c2f2 took 49.2 minutes. A perf profile of 1.2 us of convert_1v0 at tt put 73% of the CPU in
+the PSP model's evaluation (psp103.osdi with its pow, log and exp calls) and 8% in the sparse solver, so
+a whole-circuit run gets shorter only with fewer timepoints, fewer iterations or fewer transistors.
+Each change was tried on that deck first, against a gear run at reltol 3e-5 (decision at 1.087854 us,
+ramp less held input at 900 ns of -15.251 mV). The configuration's gear at 3e-4 reads the decision 3 ps
+late and the difference 39 uV low.
+
+- A charge floor for the truncation error of 1e-13 C instead of 1e-14 C halved the timepoints (7,516
+  against 15,298) and read the difference 25 uV low. Three of the fifteen mismatch samples of
+  convert_0v5 and two of the agreement's conversions then stopped with "timestep too small" while the
+  latch regenerated, and floors of 3e-14 and 1e-12 C stopped in the same way at tt. Rejected.
+- vntol of 10 uV and abstol of 100 pA saved no iterations, and KLU saved 4%.
+- Trapezoidal integration took 11,201 timepoints instead of 15,298 (77 against 103 CPU-seconds in one
+  batch) and read the difference 24 uV low. Over a whole conversion its error grows, though. The 1.15 V
+  conversion of the agreement bench at tt sees the ramp pass the held level at 10.90288 us with gear at
+  1e-4, 10.90310 us with gear at 3e-4 and 10.90200 us with trap at 3e-4, so trap is 0.9 ns (0.09 LSB)
+  early against gear's 0.2 ns late. That conversion and the 3% input of convert_0v5's ss_cold sample 4
+  both lie within a tenth of an LSB of a code edge. Gear at 1e-4 and 3e-4 reads 1055 and 77 there,
+  trap reads 1054 and 76, which would have moved model_agreement at tt from 0 to 1 LSB and
+  convert_0v5_corners from 0.79 to 0.41 LSB. The 1.15 V conversion took 652 CPU-seconds with trap and
+  753 with gear. Rejected, because the codes it changes are the ones the tighter reference reads as gear
+  does.
+- Taking the kit buffers off the bench's own pins (rst_n, start and range into the logic, done and ovf
+  out of it) would save 20 of the 213 transistors of a conversion deck. It was not kept, because the
+  kit draws each device's mismatch in the order of the instances, and the logic's cells come first. Every
+  analog device of a mismatch sample then drew other values, and convert_0v5's samples became other
+  circuits.
+
+The whole-circuit decks therefore keep gear at reltol 3e-4. Three changes that leave every figure as it
+was shorten the run instead:
+
+- The delay bench simulates 320 ns a run instead of 500 ns, because every crossing and decision lies
+  before 285 ns. It printed the same figures at tt to four digits (variation 0.1601 and 0.2285 ns at -40
+  and 125 C, no late decision). It runs six times in the delay rows and once in every fit of the model.
+- The model's fit starts the latch's S-curve as soon as the noise row's gains are known, beside the
+  crossing, held, delay and ramp noise decks. The density bench at tt printed the same figures as the
+  CI run. This shortens the density bench most where cores are free, in the planted fault that reruns
+  it at every corner.
+- The agreement bench runs its fit beside its three conversion runs instead of after the shortest
+  one. With the fit, that chain took longer than either long conversion (908 against 731 CPU-seconds at
+  ss_cold in the trapezoidal trial).
+
+With the rows' CPU added up from these runs (about 19,000 CPU-seconds), the converter's rows take about
+40 minutes on 8 cores whatever the order, so the 40 minutes set for the whole of CI cannot be met by
+scheduling. RUNRESULT
+
 Bench counter counted a start-up glitch
 ---------------------------------------
 
