@@ -54,16 +54,15 @@ def main(argv=None):
     parser.parse_args(argv)
     try:
         folder, header, netlist, kelvin = model_fit.signoff_inputs()
-        # The block simulations run beside the conversions on three workers of their own, because the
-        # three short conversions and the fit after them took longer than either long conversion.
-        with ThreadPoolExecutor(max_workers=len(RUNS) + 1) as pool:
+        with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
             runs = {label: pool.submit(transistor_codes, folder, label, range_label, inputs, header, netlist)
                     for label, (range_label, inputs) in RUNS.items()}
-            fitted = pool.submit(model_fit.fit_and_write, folder, header, netlist, kelvin, workers=3, latch=False)
-            transistor = {}
+            # The block simulations follow the shortest conversion run, three at a time, while the two
+            # long conversions go on.
+            transistor = runs["low"].result()
+            params = model_fit.fit_and_write(folder, header, netlist, kelvin, workers=3, latch=False)
             for label in RUNS:
                 transistor.update(runs[label].result())
-            params = fitted.result()
 
         binary = model_run.build(ROOT / "build" / "model")
         lines, worst = [], 0
@@ -79,7 +78,8 @@ def main(argv=None):
                 worst = max(worst, abs(model - transistor[key]))
 
         # CPU time of each worker
-        seconds = {label: model_fit.cpu_seconds(folder / label) for label in [*RUNS, "blocks"]}
+        seconds = {label: model_fit.cpu_seconds(folder / label) for label in RUNS}
+        seconds["low"] += model_fit.cpu_seconds(folder / "blocks")
         lines += [f"cpu_{label}_s = {value:.0f}" for label, value in seconds.items()]
     except (OSError, RuntimeError, ValueError) as error:
         print(f"agreement.py: {error}", file=sys.stderr)

@@ -446,23 +446,26 @@ late and the difference 39 uV low.
   analog device of a mismatch sample then drew other values, and convert_0v5's samples became other
   circuits.
 
-The whole-circuit decks therefore keep gear at reltol 3e-4. Three changes that leave every figure as it
-was shorten the run instead:
+The whole-circuit decks therefore keep gear at reltol 3e-4. The delay bench now simulates 320 ns a run
+instead of 500 ns, because every crossing and decision lies before 285 ns. It printed the same figures
+at tt to four digits (variation 0.1601 and 0.2285 ns at -40 and 125 C, no late decision) in about 40%
+less time, and it runs six times in the delay rows and once in every fit of the model.
 
-- The delay bench simulates 320 ns a run instead of 500 ns, because every crossing and decision lies
-  before 285 ns. It printed the same figures at tt to four digits (variation 0.1601 and 0.2285 ns at -40
-  and 125 C, no late decision). It runs six times in the delay rows and once in every fit of the model.
-- The model's fit starts the latch's S-curve as soon as the noise row's gains are known, beside the
-  crossing, held, delay and ramp noise decks. The density bench at tt printed the same figures as the
-  CI run. This shortens the density bench most where cores are free, in the planted fault that reruns
-  it at every corner.
-- The agreement bench runs its fit beside its three conversion runs instead of after the shortest
-  one. With the fit, that chain took longer than either long conversion (908 against 731 CPU-seconds at
-  ss_cold in the trapezoidal trial).
+Two changes of order were tried in one clean-clone CI run and taken back. The model's fit started the
+latch's S-curve beside its other block decks, and the agreement bench ran its fit beside its three
+conversions instead of after the shortest one. Both leave every figure as it was (density and agreement
+at tt), but they added about 20 processes while signoff's eight slots already held the density and
+agreement benches. The load reached 28 on 8 cores, the agreement bench at tt had not finished after its
+30 minutes, and the power deck, which needs about 8 CPU-minutes, had not finished after its 20. In that
+run signoff started the agreement bench at 1159 s, after the 17 convert runs (two rounds of about 500 s
+on eight cores and one straggler) and the noise, delay, ramp and density runs. Its two long conversions
+need about 14 CPU-minutes each at tt, so they end the converter's rows whatever else runs beside them.
 
-With the rows' CPU added up from these runs (about 19,000 CPU-seconds), the converter's rows take about
-40 minutes on 8 cores whatever the order, so the 40 minutes set for the whole of CI cannot be met by
-scheduling. RUNRESULT
+Added up from the runs of this section, the converter's rows need about 19,000 CPU-seconds, about 40
+minutes of the 8 cores before the build, the other configurations and the planted faults. The 40 minutes
+set for the whole of CI therefore cannot be met by order or worker counts, only by rows that cost less:
+fewer whole-circuit clocks (the 32 tracking clocks and the start pedestal of about 35 clocks are in every
+conversion) or a cheaper integration that moves no code.
 
 Bench counter counted a start-up glitch
 ---------------------------------------

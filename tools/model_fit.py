@@ -26,12 +26,11 @@ OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 # BLOCK SIMULATIONS
 # The crossing bench is the ramp rows' own deck, the delay and noise benches those of their rows.
-# The noise row's deck goes first, because the latch's S-curve waits for its gains.
 BLOCKS = {
-    "noise": "benches/noise.sp",
     "crossing": "benches/ramp.sp",
     "held": "benches/model/held.sp",
     "delay": "benches/delay.sp",
+    "noise": "benches/noise.sp",
     "ramp_noise": "benches/ramp_noise.sp",
 }
 
@@ -103,6 +102,12 @@ def cpu_seconds(run):
 def simulate(name, folder, header, netlist):
     run_spice(folder / name, compose(BLOCKS[name], header, netlist), name)
     return folder / name
+
+
+def simulate_all(folder, header, netlist, workers=1):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {name: pool.submit(simulate, name, folder, header, netlist) for name in BLOCKS}
+        return {name: future.result() for name, future in runs.items()}
 
 
 # READING THE BLOCK SIMULATIONS
@@ -184,19 +189,17 @@ def fit(folder, header, netlist, kelvin, workers=1, latch=True):
     alone and figures() prints no noise figures, for benches that run the model noiseless.
     """
     folder = Path(folder)
-    latch_uv = None
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(simulate, name, folder, header, netlist) for name in BLOCKS}
-        # The S-curve needs only the noise row's gains, so it runs beside the other block simulations.
-        if latch:
-            level = lowest_gain_level((futures["noise"].result() / "run.log").read_text())
-            latch_uv = latch_noise.latch_term(folder, header, netlist, kelvin, level, workers,
-                                              decisions=LATCH_DECISIONS)["latch_uv"]
-        runs = {name: future.result() for name, future in futures.items()}
+    runs = simulate_all(folder, header, netlist, workers)
     crossing_log = (runs["crossing"] / "run.log").read_text()
     held_log = (runs["held"] / "run.log").read_text()
     delay = delays(runs["delay"])
+
     preamp_uv = preamp_noise(runs["noise"])
+    latch_uv = None
+    if latch:
+        level = lowest_gain_level((runs["noise"] / "run.log").read_text())
+        latch_uv = latch_noise.latch_term(folder, header, netlist, kelvin, level, workers,
+                                          decisions=LATCH_DECISIONS)["latch_uv"]
     comparator_uv = preamp_uv if latch_uv is None else math.hypot(preamp_uv, latch_uv)
     params = {"comparator_uv": comparator_uv, "preamp_uv": preamp_uv, "latch_uv": latch_uv, "delay": delay,
               "ranges": {}}
