@@ -461,6 +461,14 @@ run signoff started the agreement bench at 1159 s, after the 17 convert runs (tw
 on eight cores and one straggler) and the noise, delay, ramp and density runs. Its two long conversions
 need about 14 CPU-minutes each at tt, so they end the converter's rows whatever else runs beside them.
 
+The next clean-clone run, at 58286a2, had the former order back and failed in the same way. Its 17
+convert runs took 390 to 530 s each with eight at once (the straggler 709 s), and the agreement bench
+started 20 minutes into the rows. After its 30 minutes the two long conversions at tt had used 834
+CPU-seconds each and the fit had not started, and the power deck had not finished after its 20 minutes,
+although the same order had passed at a75c2f2 with the rows in 2392 s. This run's rows took 3071 s. The
+configuration now sets patience = 2, which doubles every bench's time-out, and a run that still does not
+finish fails its row as before. This setting has not run in a whole CI run yet.
+
 Added up from the runs of this section, the converter's rows need about 19,000 CPU-seconds, about 40
 minutes of the 8 cores before the build, the other configurations and the planted faults. The 40 minutes
 set for the whole of CI therefore cannot be met by order or worker counts, only by rows that cost less:

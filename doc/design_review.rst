@@ -30,8 +30,9 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - 1280-clock window counted three clocks past, ovf with code 2047, ramp mirror of 72 um2 per side,
        iref shunt of 1 GOhm in benches.
      - The logic bench (logic_bench row, tb/vicslope_logic_tb.sv: the last window clock and the first clock past it). The conversion
-       of 1.19 V at ss_cold with three mismatch samples (`make conversion-extremes`), run outside CI:
-       codes 1207 to 1218 of a last count of 1282, none an overflow (doc/design_notes.rst).
+       of 1.19 V at ss_cold with three mismatch samples (`make conversion-extremes`), run outside CI on
+       the one-stage preamp: codes 1207 to 1218 of a last count of 1282, none an overflow
+       (doc/design_notes.rst). Not repeated with the second stage yet (signoff/pending, crossing-runs).
    * - R3
      - ff_hot, 1.0 V range, ramp near 0.2 V: with 8 kOhm loads the steered drain leaves saturation and the
        pair's gate loads the ramp with about 0.25 pF for the first 85 mV.
@@ -67,16 +68,18 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - medium
      - gm/ID taken at 125 C from the project's tables, pole near 50 MHz at tt and under 60 MHz at ff_hot,
        kT/C at cap bcs.
-     - noise at both temperatures, met (worst 103.5 uV rms at ff_hot, 125 C). noise_stretch is missed
-       there, against its 100 uV target, and is listed on signoff/pending.
+     - noise at both temperatures, met (worst 60.6 uV rms at ff_hot, 125 C, in the clean-clone CI run at
+       a75c2f2). noise_stretch is met there too.
    * - R8
      - Twenty whole-circuit runs and long clocked delay sweeps cost 250 to 290 CPU-minutes.
      - medium
      - Row-by-row CPU budget, short delay crossings, model conversions resolved arithmetically.
-     - The CI log's time for each part, recorded in the README. Not closed: the clean-clone runs at 8822313,
-       3fad618 and 52ab88c took 45 to 46 minutes on 8 cores. The spec rows take about 275 CPU-minutes, of which the agreement
-       bench's conversion near the top of the 0.5 V range (about 1,100 clocks at each corner) was
-       budgeted as three short conversions.
+     - The CI log's time for each part, recorded in the README. Not closed: the clean-clone runs at
+       2b2fcb2 and a75c2f2 took 46.7 and 49.2 minutes on 8 cores, and those at 55bb8a9 and 58286a2 failed
+       when the agreement bench and the power deck ran past their time-outs (rows 3071 s). The rows need
+       about 19,000 CPU-seconds, two thirds of it whole-circuit simulation, and the agreement bench's two
+       long conversions (about 1,100 clocks each) start about 20 minutes into the rows and end them.
+       doc/design_notes.rst has the simulator settings tried to cut them, none of which was kept.
    * - R9
      - 1.0 V range, ff and 125 C: the off C2 switch may leak 20 to 44 nA and bow the ramp by 0.9 to 2 LSB.
      - medium
@@ -95,7 +98,8 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
        the preamp's gate charge at connect), about 32 to 34 clocks (see A2).
      - The trip-point bench with 30 mismatch samples at ss_cold and ff_hot (`make trip-mismatch`) and
        the conversion of 0.2005 V with five mismatch samples at each (`make conversion-extremes`), run
-       outside CI and recorded in doc/design_notes.rst. The project row trip_headroom in CI.
+       outside CI on the one-stage preamp and recorded in doc/design_notes.rst, not repeated with the
+       second stage yet (signoff/pending, crossing-runs). The project row trip_headroom in CI.
    * - S1
      - 0.5 V range, gain 4: the held-side drain rises 0.25 V by the crossing, lifting the held level by up
        to 2.6 LSB for inputs far from VRST and not at all near it, a saturating curve of about 1.4 LSB of
@@ -145,7 +149,8 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - Offset sigma from 30 mismatch samples of the trip-point bench (benches/trip.sp) at ss_cold and
        ff_hot. The charge taken at connect adds about 5 LSB of pedestal, and the pedestal less the held
        error clears 3 sigma at both corners (doc/design_notes.rst).
-     - `make trip-mismatch`, run outside CI and recorded. The project row trip_headroom on six samples at
+     - `make trip-mismatch`, run outside CI on the one-stage preamp and recorded, not repeated with the
+       second stage yet (signoff/pending, crossing-runs). The project row trip_headroom on six samples at
        each of ss_cold and ff_hot in CI. The conversion of 0.2005 V with mismatch at ss_cold and ff_hot
        (`make conversion-extremes`), recorded.
    * - A3
@@ -155,8 +160,8 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - The noise bench drives the preamp's ramp input from the 1.0 V range's bank through the
        sample-and-hold's connect switch, at 0.2, 0.7 and 1.2 V, and adds sqrt(kT/C) of the ramp bank,
        measured on the ramp block, as its own term beside the hold's.
-     - noise at both temperatures, met (worst 103.5 uV rms at ff_hot, 125 C). noise_stretch is missed
-       there, against its 100 uV target, and is listed on signoff/pending.
+     - noise at both temperatures, met (worst 60.6 uV rms at ff_hot, 125 C, in the clean-clone CI run at
+       a75c2f2). noise_stretch is met there too.
    * - A4
      - When sel moved the pair's input from vin to the ramp, its gate charge landed on the ramp, and C2
        recovered through its switch too slowly, so the 0.5 V range started up to 0.4 LSB high in

@@ -30,10 +30,13 @@ benches. The bias, sample-and-hold, ramp and up-shifters are not drawn and are s
 All figures are from the clean-clone run of `bash .ci/run` on 2026-12-26 at commit a75c2f2, 8 cores,
 which exited 0. The run before it, at 2b2fcb2, read the same figures in every row. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in SIGNOFF
 PASS: DRC clean and LVS matched on the three drawn blocks, and all 28 spec items of the converter met.
-The four planted faults were caught. An earlier run, at 0ee6e53, also exited 0, in about 50
-minutes, with the model's fits on fewer workers and its latch term from the row's 40 decisions a level.
-signoff/pending holds rows that gate nothing: the runs outside CI that have not been repeated since the
-preamp's second stage, and CI's own time.
+The four planted faults were caught. Two later clean-clone runs on the same day, at 55bb8a9 and
+58286a2, did not pass. In both the agreement bench at tt and the power deck ran past their time-outs
+(30 and 20 minutes) on fully loaded cores, and each of the other 26 spec items was met. Every bench's
+time-out has since been doubled (patience = 2 in signoff/vicslope.toml), and no whole CI run has been
+made with it. The only other change to a bench since a75c2f2, the delay bench's shorter window, printed the
+same delay figures at tt. signoff/pending holds rows that gate nothing: the runs outside CI that have not
+been repeated since the preamp's second stage, and CI's own time.
 
 In the converter's transistor rows the comparator is extracted (the preamp with its parallel fingers
 merged, the latch and down-shifter as Magic writes them) and the bias, sample-and-hold, ramp and
@@ -115,7 +118,8 @@ netlist with its SPEF, with the activity of the logic bench run on that netlist)
 the whole table over the corners and the curves.
 
 CI took 49.2 minutes on 8 cores in that run (46.7 at 2b2fcb2), over the 40 minutes set for it and the
-30 that it aims at:
+30 that it aims at. The run at 58286a2 spent 3071 s in the converter's rows, against 2392 s below,
+before its time-outs ended it. The parts of the run at a75c2f2:
 
 | part | time |
 | --- | --- |
@@ -129,12 +133,15 @@ CI took 49.2 minutes on 8 cores in that run (46.7 at 2b2fcb2), over the 40 minut
 | signoff run, vicslope (spec 2392 s, faults 433 s) | 2826 s |
 
 The converter's rows keep all 8 cores busy for the whole spec part, so only less CPU shortens them.
-Most of it is whole-circuit simulation: the 17 conversion runs of the convert rows (about 5 CPU-minutes
-each at the configuration's reltol of 3e-4) and the agreement bench's three conversion runs a corner
-(11 to 15 CPU-minutes each). The density bench (the model's fit with the latch's S-curve) and the
-comparator-noise bench take about 8 CPU-minutes a corner each. signoff gives each of the three planted
-faults two cores, so the circuit fault's rerun of the density bench at three corners takes two rounds.
-doc/design_notes.rst ("Whole-circuit run time") has the profile and the changes made for time.
+Most of it is whole-circuit simulation: the 17 conversion runs of the convert rows (390 to 530 s each
+with eight at once in the run at 58286a2) and the agreement bench's three conversion runs a corner, two
+of which need about 14 CPU-minutes each. signoff starts the agreement bench after the convert, noise,
+delay, ramp and density runs, about 20 minutes into the spec part, and its two long conversions end it.
+The density bench (the model's fit with the latch's S-curve) and the comparator-noise bench take about
+10 CPU-minutes a corner each. signoff gives each of the three planted faults two cores, so the circuit
+fault's rerun of the density bench at three corners takes two rounds. doc/design_notes.rst
+("Whole-circuit run time") has the profile, the simulator settings and orders tried, and why none was
+kept.
 
 ## Use
 
