@@ -132,7 +132,8 @@ before its time-outs ended it. The parts of the run at a75c2f2:
 | signoff run, downshift | 5 s |
 | signoff run, vicslope (spec 2392 s, faults 433 s) | 2826 s |
 
-The converter's rows keep all 8 cores busy for the whole spec part, so only less CPU shortens them.
+The converter's rows keep all 8 cores busy until the agreement bench's last conversions run alone at
+the end, so only less CPU, or a shorter agreement bench, shortens them.
 Most of it is whole-circuit simulation: the 17 conversion runs of the convert rows (390 to 530 s each
 with eight at once in the run at 58286a2) and the agreement bench's three conversion runs a corner, two
 of which need about 14 CPU-minutes each. signoff starts the agreement bench after the convert, noise,
