@@ -7,21 +7,7 @@ from pathlib import Path
 import gdstk
 import numpy as np
 
-# LAYERS OF THE KIT DECK (layers_def.drc)
-LAYERS = {
-    "activ_drw": (1, 0),
-    "nsd_block": (7, 21),
-    "metal1_drw": (8, 0),
-    "metal2_drw": (10, 0),
-    "psd_drw": (14, 0),
-    "ind_drw": (27, 0),
-    "metal3_drw": (30, 0),
-    "nwell_drw": (31, 0),
-    "pwell_block": (46, 21),
-    "metal4_drw": (50, 0),
-    "metal5_drw": (67, 0),
-    "topmetal2_drw": (134, 0),
-}
+from layers import LAYERS
 
 # RULE VALUES (sg13g2_tech_default.json)
 LU_B = 20.0  # um

@@ -1,4 +1,5 @@
 import argparse
+import sys
 from pathlib import Path
 
 import gdstk
@@ -9,21 +10,24 @@ import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+from layers import LAYERS, TEXT  # noqa: E402
 
 # LAYERS, BOTTOM UP
 STYLE = [
-    ((31, 0), "NWell", "#b0d0b0", 0.5),
-    ((1, 0), "Activ", "#30a030", 0.6),
-    ((14, 0), "pSD", "#e0c060", 0.25),
-    ((5, 0), "GatPoly", "#d03030", 0.7),
-    ((6, 0), "Cont", "#000000", 0.9),
-    ((8, 0), "Metal1", "#3050d0", 0.45),
-    ((19, 0), "Via1", "#202060", 0.9),
-    ((10, 0), "Metal2", "#c040c0", 0.4),
-    ((29, 0), "Via2", "#602060", 0.9),
-    ((30, 0), "Metal3", "#40b0c0", 0.4),
-    ((36, 0), "MIM", "#a07030", 0.15),
-    ((126, 0), "TopMetal1", "#705030", 0.2),
+    ("nwell_drw", "NWell", "#b0d0b0", 0.5),
+    ("activ_drw", "Activ", "#30a030", 0.6),
+    ("psd_drw", "pSD", "#e0c060", 0.25),
+    ("gatpoly_drw", "GatPoly", "#d03030", 0.7),
+    ("cont_drw", "Cont", "#000000", 0.9),
+    ("metal1_drw", "Metal1", "#3050d0", 0.45),
+    ("via1_drw", "Via1", "#202060", 0.9),
+    ("metal2_drw", "Metal2", "#c040c0", 0.4),
+    ("via2_drw", "Via2", "#602060", 0.9),
+    ("metal3_drw", "Metal3", "#40b0c0", 0.4),
+    ("mim_drw", "MIM", "#a07030", 0.15),
+    ("topmetal1_drw", "TopMetal1", "#705030", 0.2),
 ]
 
 
@@ -31,12 +35,13 @@ def draw(gds, name, out, width):
     library = gdstk.read_gds(str(gds))
     top = next(cell for cell in library.cells if cell.name == name).copy(name + "_flat").flatten()
     figure, axes = plt.subplots()
-    for layer, text, colour, alpha in STYLE:
+    for key, text, colour, alpha in STYLE:
+        layer = LAYERS[key]
         shapes = [polygon.points for polygon in top.polygons if (polygon.layer, polygon.datatype) == layer]
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolor=colour, edgecolor="none", alpha=alpha, label=text))
     for one in top.labels:
-        if one.texttype == 25:
+        if one.texttype == TEXT:
             axes.annotate(one.text, one.origin, fontsize=6, ha="center", va="center")
     (x0, y0), (x1, y1) = top.bounding_box()
     axes.set_xlim(x0, x1)

@@ -190,7 +190,7 @@ installed from PyPI by .ci/run.
 | folder | contents |
 | --- | --- |
 | spice/ | one hand-written subcircuit a block, comparator.spice and vicslope.spice above them |
-| layout/ | draw.py, which draws the preamp, latch and down-shifter from the kit's PCells, and rules.py, the own measure of LU.b and the wide-line spaces |
+| layout/ | one drawing a block (preamp.py, latch.py, downshift.py) from the kit's PCells with the shapes of parts.py, draw.py, which writes them, layers.py, the one table of layer numbers, and rules.py, the own measure of LU.b and the wide-line spaces |
 | benches/ | ngspice decks and command benches (density, agreement, logic) of the sign-off, benches/model/ with the model's own decks, and benches/blocks/ with each block's shortest bench |
 | rtl/, tb/ | control logic, its directed testbench, the logic bench around the model, the reset test and the model's harness |
 | model/ | real-number model of the analog part |
