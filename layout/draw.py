@@ -3,9 +3,15 @@ import sys
 import downshift
 import latch
 import preamp
+import upshift
 from parts import write
 
-CELLS = {"downshift": downshift.downshift, "latch": latch.latch, "preamp": preamp.preamp}
+CELLS = {
+    "downshift": downshift.downshift,
+    "latch": latch.latch,
+    "preamp": preamp.preamp,
+    "upshift": upshift.upshift,
+}
 
 
 def main():

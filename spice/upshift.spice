@@ -18,11 +18,4 @@ xop out nb vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 ; output inverter, drives 20 
 xobn outb na vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ; output inverter, drives 20 to 50 fF of switch gates
 xobp outb na vdda vdda sg13_hv_pmos w=2u l=0.4u ng=1 ; output inverter, drives 20 to 50 fF of switch gates
 
-* WIRE LOADS
-xwna na vss cparasitic c=2f
-xwnb nb vss cparasitic c=2f
-xwla la vss cparasitic c=1f
-xwlb lb vss cparasitic c=1f
-xwout out vss cparasitic c=5f
-xwoutb outb vss cparasitic c=5f
 .ends upshift
