@@ -520,6 +520,16 @@ only 1.4 at ss, -40 C, vddd 1.08 V and vdda 3.6 V. The limiter is now 1.5u/1.5u 
 opposite 1.2 V input, which gives a ratio of 4.15 at that crossing (upshift bench), and the outputs
 have small inverters. The control copies drive switch gates of 20 to 50 fF, so they need no buffer.
 
+The drawn up-shifter (layout/upshift.py, 12.6 by 13.0 um) is mirror-symmetric about its axis with the
+names swapped, so na and nb, and the two outputs, see the same wiring. Each output inverter's NMOS and
+PMOS stand in one column and meet on one Metal1 line across the channel. The extracted cell's rising
+clock delay into the latch, with 30 fF of wire, is 0.25 to 0.84 ns over the corners, both ends of
+temperature and vdda of 3.0 and 3.6 V (signoff/upshift.toml, row upshift_delay, 1.5 ns). Its falling
+edge is slower, 1.56 to 1.67 ns at ss and 125 C, because nb rises through the limited pull-up. That
+edge only starts the latch's reset and sets the hold and release instants, which are the same in every
+conversion, so the row takes the rising edge, as the clock path's budget does. A first try to speed the
+falling edge with output NMOS of 2 um instead of 1 um gained 0.1 ns and was not kept.
+
 Layout
 ------
 
