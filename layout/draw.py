@@ -1,15 +1,19 @@
 import sys
 
+import bias
 import downshift
 import latch
 import preamp
+import sample_hold
 import upshift
 from parts import write
 
 CELLS = {
+    "bias": bias.bias,
     "downshift": downshift.downshift,
     "latch": latch.latch,
     "preamp": preamp.preamp,
+    "sample_hold": sample_hold.sample_hold,
     "upshift": upshift.upshift,
 }
 

@@ -29,9 +29,4 @@ xmp2 p2 vbpa vdda vdda sg13_hv_pmos w=9.6u l=0.45u ng=1   ; gm/ID 10 at 10 uA, s
 xmp2c vbpa vbpca p2 vdda sg13_hv_pmos w=9.6u l=0.45u ng=1
 xmp2b vbpca vbpca vdda vdda sg13_hv_pmos w=1u l=1u ng=1    ; 5 uA, leaves 0.27 to 0.36 V across the tail
 
-* WIRE LOADS
-xcw1 vbp vss cparasitic c=20f
-xcw2 vbpc vss cparasitic c=20f
-xcw3 vbpa vss cparasitic c=20f
-xcw4 vbpca vss cparasitic c=20f
 .ends bias

@@ -38,9 +38,4 @@ xmpk2 pk rst vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 xmcn vramp cn vpin vss sg13_hv_nmos w=2u l=0.45u ng=1      ; Ron under 1 kOhm up to 1.2 V
 xmin cn rst vss vss sg13_hv_nmos w=1u l=0.45u ng=1         ; low threshold, fast turn-off
 xmip cn rst vdda vdda sg13_hv_pmos w=0.5u l=20u ng=1       ; about 4 uA, sets the turn-on delay
-
-* WIRE LOADS
-xcw1 vin vss cparasitic c=30f
-xcw2 vhold vss cparasitic c=40f
-xcw3 vpin vss cparasitic c=20f
 .ends sample_hold
