@@ -4,6 +4,7 @@ import bias
 import downshift
 import latch
 import preamp
+import ramp
 import sample_hold
 import upshift
 from parts import write
@@ -13,6 +14,7 @@ CELLS = {
     "downshift": downshift.downshift,
     "latch": latch.latch,
     "preamp": preamp.preamp,
+    "ramp": ramp.ramp,
     "sample_hold": sample_hold.sample_hold,
     "upshift": upshift.upshift,
 }

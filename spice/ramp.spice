@@ -33,8 +33,4 @@ xc2d vramp c2b cap_cmim w=41.26u l=41.26u
 * L of 2 um holds the off leakage to tens of pA at ff and 125 C.
 xmc2 c2b c2on vss vss sg13_hv_nmos w=4u l=2u ng=1          ; Ron about 1.5 kOhm, a constant 0.75 mV
 
-* WIRE LOADS
-xcw1 vramp vss cparasitic c=60f
-xcw2 c2b vss cparasitic c=40f
-xcw3 s1 vss cparasitic c=5f
 .ends ramp
