@@ -1,6 +1,6 @@
 .. Written by tools/datasheet.py from the sign-off run named below; do not edit by hand.
 
-Figures of the clean-clone CI run at a75c2f2 on 2026-12-26.
+Figures of the clean-clone CI run at e4ef232 on 2026-12-26.
 
 ======================================================  =========  ====================  ========  ========================  ======  =================================
 Row                                                     Min        Typ (tt)              Max       Limit                     Unit    Source

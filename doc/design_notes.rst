@@ -467,7 +467,10 @@ started 20 minutes into the rows. After its 30 minutes the two long conversions 
 CPU-seconds each and the fit had not started, and the power deck had not finished after its 20 minutes,
 although the same order had passed at a75c2f2 with the rows in 2392 s. This run's rows took 3071 s. The
 configuration now sets patience = 2, which doubles every bench's time-out, and a run that still does not
-finish fails its row as before. This setting has not run in a whole CI run yet.
+finish fails its row as before. With it, CI's own run of e4ef232 passed in 69.5 minutes, and a clean-clone
+run of the same commit passed in 91.5 minutes (rows 4559 s, faults 740 s) while drawing and block runs
+at the lowest priority shared its cores. Its rows read the same figures as at a75c2f2, and the agreement
+bench's conversions again ran with nothing beside them for the last eight minutes of the rows.
 
 Added up from the runs of this section, the converter's rows need about 19,000 CPU-seconds, about 40
 minutes of the 8 cores before the build, the other configurations and the planted faults. The 40 minutes
@@ -590,6 +593,62 @@ they were removed).
   above outp). Extraction gave 41.3 fF of wiring on outp against 36.3 fF on outn, and 38.6 fF on inp against
   33.5 fF on inn. Each pair now lies between two shields (vdda for the inputs, vss for the outputs), and the
   nets of a pair differ by 0.03 fF or less (signoff extract).
+
+The sample-and-hold (106.1 by 67.2 um) has its two 51.6 um hold units side by side above one row of
+devices, with their top plates joined in TopMetal1 and their bottom plates in one Metal5 sheet at vss.
+From the left the row holds the park devices, the connect and tracking switches, the NMOS switch with its
+dummy, and across the well edge the PMOS switch with its dummy and the connect gate's long pull-up. Each
+dummy shares a vhold strip with the switch it cancels and has the same finger width and orientation. Every
+gate faces a control channel below the row and every signal strip a signal channel above it. vhold takes
+the lowest signal track and leaves it upwards past the ends of the others, so it crosses no control line
+and needs no crossing shield, and vss shields lie between vhold and vin and between vin and vpin. The
+largest coupling onto vhold in the extraction is 0.41 fF from smpb.
+
+- The first drawing took vhold up from its Metal2 track through the track's own Metal3 riser pad, 0.061
+  um2 against the 0.144 um2 minimum area of Metal3 (M3.d). The stack from Metal2 to Metal5 now has 0.4 um
+  pads on Metal3 and Metal4.
+- The TopMetal1 bridge between the two top plates was first exactly as high as the MIM. The PCell's
+  TopMetal1 overhangs its MIM by 0.03 um, which left two notches against TM1.b. The bridge now spans the
+  plates' full height.
+
+The own row hold_error_nonlinear (signoff/sample_hold.toml) takes one conversion's sequence on the 1.0 V
+range with the extracted sample-and-hold, loaded by the bias, ramp, comparator and up-shifters as
+schematics, and reads the held level less the input at the preamp's zero crossing at 0.2, 0.7 and 1.2 V.
+The middle level's error from the line through the outer two must stay within 0.25 LSB, the hold
+pedestal's share of the middle-code budget, since the two-point correction removes the constant and
+linear parts. It read 0.036 to 0.063 LSB over the corners and both temperatures, with errors of -2.1 to
++0.07 mV (a whole `signoff run signoff/sample_hold.toml` on the working tree at 6724d09).
+
+The bias block (106.9 by 40.4 um) holds the NMOS mirror and its cascodes side by side in one row. The
+8u/4u fingers stand in islands of two on a shared vss strip, in the order D A B C C B A E (A the
+reference xmn1, B the ramp reference copy xmn2, C the tail reference copy xmn4, D and E the 5 uA copies), so
+the reference and both 10 uA copies share one centroid, with a dummy island at vss at each end. The
+cascodes follow in the same order. Two PMOS rows, the second the first turned over so that both face one
+channel, hold five each of the ramp's 6u/12u units in series with their 6u/2u cascodes, and the tail
+reference is drawn as the preamp tails' 9.6u/0.45u unit with a dummy at each end. LVS drops every dummy.
+
+- The first drawing stacked the cascode row above the mirror row. Its far edge lay about 21 um from the
+  bottom tie row, so LU.b needed a second vss tie row, and the block was 52 um tall. With the mirror and
+  its cascodes side by side in one row the block is 40.4 um tall and every N+ area lies within 8.6 um of a
+  tie.
+- Magic puts a net's whole diffusion area on one dummy (17.5 um2 and 218 um of perimeter on the vbp
+  dummy). That only adds capacitance and leakage on bias nodes, and the extracted and schematic currents
+  agree to 0.001%.
+
+The own row bias_spread (signoff/bias.toml) reads the ramp current, with the ramp held at vrst, and both
+preamp tails, with their inputs at 0.2 and at 1.2 V, and takes the largest departure from 1, 100 and 60
+uA. Its limit of 1% comes from the ramp's floor: full scale on the 1.0 V range with cap wcs must fit the
+1277 clocks left after the latency, which needs 0.957 uA, and three sigma of the ramp current's mismatch
+must still fit. It read 0.08 to 0.23% over the corners and both temperatures (a whole `signoff run
+signoff/bias.toml` on the working tree at 6724d09).
+
+A run of 30 mismatch samples at tt outside CI (the extracted bias with the ramp, preamp and up-shifters as
+schematics) gave the ramp current 1.1% sigma, the 1:1 NMOS mirror's share included, against the 0.6%
+that the architecture budgets for the ramp mirror alone. The floor still holds at three sigma (0.967 uA
+against 0.957 uA), which agrees with the 64 to 75 clocks left in the full-scale runs at ss_cold. The
+tails read 2.0 and 2.2% sigma, mostly from the single 9.6u/0.45u reference finger, so three sigma takes
+the whole 6% of current that the first stage's fully steered drop allows at ff_hot. The convert rows'
+mismatch samples carry both, since the converter's deck draws mismatch in the bias as in every block.
 
 Control logic flow
 ------------------

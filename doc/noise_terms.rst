@@ -1,6 +1,6 @@
 .. Written by tools/datasheet.py from the sign-off run named below; do not edit by hand.
 
-Noise terms in uV rms, from the comparator_noise bench of the clean-clone CI run at a75c2f2 on 2026-12-26.
+Noise terms in uV rms, from the comparator_noise bench of the clean-clone CI run at e4ef232 on 2026-12-26.
 
 =======  ======  ===========  =========  ==========  =========  ================  ================  ==================  ==================  ================  ================
 corner   preamp  latch        noise row  comparator  hold kT/C  bank kT/C, 0.5 V  bank kT/C, 1.0 V  ramp source, 0.7 V  ramp source, 1.2 V  converter, 0.7 V  converter, 1.2 V

@@ -27,16 +27,14 @@ benches. The bias, sample-and-hold, ramp and up-shifters are not drawn and are s
 
 ## Results
 
-All figures are from the clean-clone run of `bash .ci/run` on 2026-12-26 at commit a75c2f2, 8 cores,
-which exited 0. The run before it, at 2b2fcb2, read the same figures in every row. signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in SIGNOFF
-PASS: DRC clean and LVS matched on the three drawn blocks, and all 28 spec items of the converter met.
-The four planted faults were caught. Two later clean-clone runs on the same day, at 55bb8a9 and
-58286a2, did not pass. In both the agreement bench at tt and the power deck ran past their time-outs
-(30 and 20 minutes) on fully loaded cores, and each of the other 26 spec items was met. Every bench's
-time-out has since been doubled (patience = 2 in signoff/vicslope.toml), and no whole CI run has been
-made with it. The only other change to a bench since a75c2f2, the delay bench's shorter window, printed the
-same delay figures at tt. signoff/pending holds rows that gate nothing: the runs outside CI that have not
-been repeated since the preamp's second stage, and CI's own time.
+All figures are from the clean-clone run of `bash .ci/run` on 2026-12-26 at commit e4ef232, 8 cores,
+which exited 0. It read the same figure in every row as the runs at a75c2f2 and 2b2fcb2.
+signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml each ended in SIGNOFF PASS: DRC clean
+and LVS matched on the three drawn blocks, all 28 spec items of the converter met, and the four planted
+faults caught. Every bench's time-out is doubled (patience = 2 in signoff/vicslope.toml) since two
+clean-clone runs at 55bb8a9 and 58286a2 failed when the agreement bench at tt and the power deck ran past
+their time-outs on fully loaded cores. signoff/pending holds rows that gate nothing: the runs outside CI
+that have not been repeated since the preamp's second stage, and CI's own time.
 
 In the converter's transistor rows the comparator is extracted (the preamp with its parallel fingers
 merged, the latch and down-shifter as Magic writes them) and the bias, sample-and-hold, ramp and
@@ -117,20 +115,22 @@ logic's latency of three clocks. The model puts the offset at 36 to 40 LSB and t
 netlist with its SPEF, with the activity of the logic bench run on that netlist). doc/datasheet.rst has
 the whole table over the corners and the curves.
 
-CI took 49.2 minutes on 8 cores in that run (46.7 at 2b2fcb2), over the 40 minutes set for it and the
-30 that it aims at. The run at 58286a2 spent 3071 s in the converter's rows, against 2392 s below,
-before its time-outs ended it. The parts of the run at a75c2f2:
+CI's own run of e4ef232, after it landed, passed in 4172 s (69.5 minutes), and the clean-clone run above
+took 91.5 minutes, because drawing and block runs at the lowest priority shared its 8 cores for most of
+its length. Both are over the 40 minutes set for CI and the 30 that it aims at. The clean-clone runs at
+a75c2f2 and 2b2fcb2, with the same rows, took 49.2 and 46.7 minutes. The parts of the
+clean-clone run at e4ef232:
 
 | part | time |
 | --- | --- |
-| install | 5 s |
-| build (gm/ID tables, logic, model, layouts, merged preamp netlist, routed control logic) | 69 s |
-| pytest | 22 s |
+| install | 6 s |
+| build (gm/ID tables, logic, model, layouts, merged preamp netlist, routed control logic) | 101 s |
+| pytest | 33 s |
 | rules (own LU.b and wide-line measure) | 1 s |
-| signoff run, preamp | 6 s |
-| signoff run, latch | 18 s |
-| signoff run, downshift | 5 s |
-| signoff run, vicslope (spec 2392 s, faults 433 s) | 2826 s |
+| signoff run, preamp | 11 s |
+| signoff run, latch | 29 s |
+| signoff run, downshift | 9 s |
+| signoff run, vicslope (spec 4559 s, faults 740 s) | 5300 s |
 
 The converter's rows keep all 8 cores busy until the agreement bench's last conversions run alone at
 the end, so only less CPU, or a shorter agreement bench, shortens them.
