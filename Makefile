@@ -22,10 +22,13 @@ clean:
 layout:
 	$(PYTHON) layout/draw.py all
 
-# The preamp's extraction with its parallel fingers merged, which the converter's benches simulate
+# Extractions with their parallel fingers merged, which the converter's benches simulate
+MERGED = preamp bias sample_hold ramp upshift
 merged: layout
-	signoff extract signoff/preamp.toml preamp
-	$(PYTHON) tools/merge_fingers.py build/extracted/preamp.spice build/merged/preamp.spice
+	for cell in $(MERGED); do \
+	  signoff extract signoff/$$cell.toml $$cell && \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
 
 rules: layout
 	$(PYTHON) layout/rules.py build/layout/*.gds

@@ -178,9 +178,8 @@ The table lists every figure of the sign-off run named in its caption over the c
 mismatch samples that the row runs, and Typ is the value at tt. Offset and gain error are taken
 before the two-point correction, and every limit applies after it. The limits are those of the
 specification, in signoff/vicslope.limits.toml, and the own rows' in signoff/vicslope.toml. The
-source says which netlist made each figure. "transistors, comparator extracted" means that the
-preamplifier, latch and down-shifter are simulated from their extracted layouts and the other blocks
-as schematics. "model" means the real-number model whose parameters come from block simulations of
+source says which netlist made each figure. "transistors, extracted" means that every block is
+simulated from its extracted layout. "model" means the real-number model whose parameters come from block simulations of
 that netlist at the same corner in the same run.
 
 .. include:: characteristics.rst
@@ -230,9 +229,15 @@ testbench's activity:
 
 .. image:: power.png
 
-Layouts of the drawn blocks (preamplifier, latch, down-shifter). The bias, sample-and-hold, ramp and
-up-shifters are not drawn.
+Every block is drawn from the kit's PCells (layout/), and the converter's rows simulate all of them
+extracted. The up-shifter is drawn once and placed five times.
 
+.. include:: layout_areas.rst
+
+.. image:: layout_sample_hold.png
+.. image:: layout_ramp.png
+.. image:: layout_bias.png
 .. image:: layout_preamp.png
 .. image:: layout_latch.png
 .. image:: layout_downshift.png
+.. image:: layout_upshift.png

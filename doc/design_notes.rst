@@ -619,6 +619,38 @@ pedestal's share of the middle-code budget, since the two-point correction remov
 linear parts. It read 0.036 to 0.063 LSB over the corners and both temperatures, with errors of -2.1 to
 +0.07 mV (a whole `signoff run signoff/sample_hold.toml` on the working tree at 6724d09).
 
+The ramp (182.8 by 114.0 um) holds its eight 41.26 um units in two rows, B A A B over A B B A (A of C1, B
+of C2), 2.0 um apart, so each capacitor has its centroid in the middle of the bank with two corner units
+and two edge units. Every bottom plate is its own PCell plate, and each unit edge has one TopMetal1 bridge
+for vramp at its middle. A ring of 2.6 um dummy MIM strips at the same 2.0 um gap surrounds the bank, so
+every unit edge faces a MIM edge. The dummies have both plates on vramp, and the ring carries vramp down
+to the devices at the left end. It costs about 2,460 um2, 12% of the block. Diagonal pairs of bottom
+plates meet under the two outer gap crossings, c2b on Metal4 and vss on Metal3, and the two lower C2 units
+sit over xmc2, whose drain rises on Metal4 into the gap between them. The kick capacitor and the reset
+switch stand at the left, where vramp leaves the ring, and the source device with its cascode under the
+second column, away from the bank's edges. Extraction gives vramp 106 fF to vss, mostly the ring's Metal5,
+against the 60 fF of the estimate, and c2b 77 fF against 40 fF.
+
+- LVS first found the dummy strips on nets of their own. The side strips' bottom plates stopped 0.8 um
+  short of the top and bottom strips at the corners. Metal5 patches at the four corners now close the ring
+  into one vramp plate, and LVS drops all four dummies as shorted.
+- The single stacks from a Metal2 track to Metal4 and Metal5 left 0.21 by 0.29 um Metal3 pads, under the
+  0.144 um2 of M3.d. They now have 0.4 um pads, as the sample-and-hold's.
+- A 0.3 um Metal4 wire that began at a Via3 centre left the via without its end enclosure (M4.c1). Every
+  Metal4 wire now runs 0.15 um past its via centres.
+
+The own row ramp_linearity (signoff/ramp.toml) runs the extracted ramp on the 1.0 V range, where C2's
+switch is off and c2b hangs on vramp in series with C2. vramp is loaded through the connect switch by the
+preamp, whose other input is held at 0.8 V, with the latch clocked at 100 MHz through the clk up-shifter,
+and every control comes through kit buffers and up-shifters. The deck samples vramp once a clock from 0.2
+to 0.4 V and takes the largest deviation from the endpoint line. A whole range would cost about 21
+CPU-minutes a corner, about 1.2 CPU-seconds a clock, so the row covers that window, and the specification's
+ramp rows cover both ranges at the crossings. Its limit of 0.25 LSB is the ramp's share of the middle-code
+budget. It read 0.003 to 0.005 LSB at tt, ss_cold (-40 C) and ff_hot (125 C), with slopes of 84.7 to 102.7
+mV/us (a whole `signoff run signoff/ramp.toml` on the working tree at 6ee43b9). The planted fault
+ramp_c2_jumper lands the c2b jumper of the upper right C2 unit on the C1 unit below it, so C1 and C2
+become five units and three, and LVS catches it.
+
 The bias block (106.9 by 40.4 um) holds the NMOS mirror and its cascodes side by side in one row. The
 8u/4u fingers stand in islands of two on a shared vss strip, in the order D A B C C B A E (A the
 reference xmn1, B the ramp reference copy xmn2, C the tail reference copy xmn4, D and E the 5 uA copies), so
@@ -1182,3 +1214,12 @@ because its 12 um long mirror device alone holds the current to a fraction of a 
 The last is the planted fault (tests/faults/park_on_hold.patch). It moves the park to the hold edge and
 unbalances the pair at the hold instant. The density bench on a patched copy read 1.40 and 1.12 LSB of
 INL at ss_cold.
+
+Since the sample-and-hold is drawn, the converter simulates its merged extraction, so a slip in its
+schematic alone no longer reaches a simulation. The park fault now carries the same wiring in the drawing
+(xmpk1's gate on the smpb track), which LVS matches, and its build runs `make merged`, so the converter's
+benches simulate the patched layout. The hold capacitor's decimal slip stays in the schematic alone and is
+a fault of signoff/sample_hold.toml, where LVS against the drawing's 51.6 um units catches it (xch1 at 53
+against 5325 um2). A copy of the slip in the drawing, with 5.16 um units at the same places, left the
+units off the vhold riser, and `make merged` stopped at that LVS mismatch before any simulation, so the
+noise row is no longer the check that sees it.

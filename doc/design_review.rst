@@ -91,7 +91,8 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - C1 and C2 each need about 6,800 um2, over the 5,625 um2 of the kit's largest MIM.
      - medium
      - Every MIM built from repeated cap_cmim units of at most 75 by 75 um, with no m=.
-     - The netlists (spice/ramp.spice: eight units of 41.26 um). The ramp is not drawn.
+     - The netlists (spice/ramp.spice: eight units of 41.26 um), and the kit's DRC deck on the drawn
+       ramp in CI (signoff/ramp.toml and signoff/vicslope.toml), which applies MIM.g to every unit.
    * - R11
      - 0.5 V range with mismatch, input at 0.201 V: with 1.1 mV of offset sigma, inputs below 0.2 V plus
        3.3 mV decide on the first clock and about 7 codes collapse.

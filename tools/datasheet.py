@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
@@ -169,7 +170,7 @@ def source(row):
     for prefix, name in SOURCES.items():
         if row.startswith(prefix):
             return name
-    return "transistors, comparator extracted"
+    return "transistors, extracted"
 
 
 def limits():
@@ -246,6 +247,31 @@ def noise_terms(folder, run):
     return HEADER + f"Noise terms in uV rms, from the comparator_noise bench of {run}.\n\n" + simple_table(rows)
 
 
+# LAYOUT
+# The drawn blocks, in the order of the converter's signal path.
+BLOCKS = [
+    ("sample_hold", "sample-and-hold"),
+    ("ramp", "ramp and capacitor bank"),
+    ("bias", "bias"),
+    ("preamp", "preamplifier"),
+    ("latch", "latch"),
+    ("downshift", "down-shifter"),
+    ("upshift", "up-shifter (one of five)"),
+]
+
+
+def layout_areas(folder, run):
+    """Each drawn block's area and extracted wiring capacitance, from the figures of the sign-off report."""
+    report = folder / "report.json"
+    if not report.is_file():
+        raise ValueError(f"no {report}")
+    found = json.loads(report.read_text())["figures"]
+    rows = [("block", "area (um2)", "wiring (fF)")]
+    for cell, title in BLOCKS:
+        rows.append((title, f"{found[f'{cell}.area_um2']:.0f}", f"{found[f'{cell}.wiring_fF']:.1f}"))
+    return HEADER + f"Drawn blocks, from the layout figures of {run}.\n\n" + simple_table(rows)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="datasheet.py", description="Datasheet plots and table from a sign-off run.")
     parser.add_argument("folder", help="signoff's output folder of vicslope (build/signoff/vicslope)")
@@ -262,6 +288,7 @@ def main(argv=None):
         plot_power(spec, out)
         (out / "characteristics.rst").write_text(characteristics(folder, args.run))
         (out / "noise_terms.rst").write_text(noise_terms(folder, args.run))
+        (out / "layout_areas.rst").write_text(layout_areas(folder, args.run))
     except (OSError, KeyError, ValueError) as error:
         print(f"datasheet.py: {error}", file=sys.stderr)
         return 1

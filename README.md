@@ -21,9 +21,9 @@ The preamplifier's ramp input follows the input while the sample-and-hold tracks
 the same state at the hold instant and at the crossing. One clock after the hold it is parked at 0 V,
 and a few ns after the ramp's release it joins the ramp, so the pair's gate charge is the same offset for
 every input. doc/design_notes.rst gives the reasons for this and for the other changes to the first
-architecture. The preamp, latch and down-shifter are drawn (layout/draw.py, pictures in doc/) and
-simulated from their extracted layouts, the preamp's with its parallel fingers merged in the converter's
-benches. The bias, sample-and-hold, ramp and up-shifters are not drawn and are simulated as schematics.
+architecture. Every block is drawn (layout/, pictures in doc/) and simulated from its extracted layout,
+the preamp, bias, sample-and-hold, ramp and up-shifter with their parallel fingers merged in the
+converter's benches. The up-shifter is drawn once and placed five times.
 
 ## Results
 
@@ -159,8 +159,9 @@ fresh clone since.
 
 `bash .ci/run` runs the tests: it installs what it uses, builds the gm/ID tables, the logic, the model,
 the layouts and the control logic's routed block (`make all`), runs pytest and the own rule measure
-(`make rules`), runs `signoff run` on signoff/preamp.toml, latch.toml, downshift.toml and vicslope.toml
-over every corner, and prints signoff/pending. `make test` runs pytest alone.
+(`make rules`), runs `signoff run` on the seven blocks' configurations side by side (signoff/preamp.toml,
+latch.toml, downshift.toml, upshift.toml, bias.toml, sample_hold.toml and ramp.toml) and then on
+vicslope.toml, each over every corner, and prints signoff/pending. `make test` runs pytest alone.
 
 The runs outside CI are make targets, each of CPU-hours, whose results are recorded in
 doc/design_notes.rst: `make crossings` (each block's shortest bench at the specification's crossings),
@@ -173,7 +174,7 @@ staircase` takes 32 transistor conversions in quarter-LSB steps near 0.45 V on t
 typical and compares each with the model's code.
 
 doc/datasheet.rst describes the converter as an IP user reads it. Its characteristics table and plots
-are written by tools/datasheet.py from a sign-off run's folder.
+and its table of the drawn blocks' areas are written by tools/datasheet.py from a sign-off run's folder.
 
 ## Tools
 
@@ -190,12 +191,12 @@ installed from PyPI by .ci/run.
 | folder | contents |
 | --- | --- |
 | spice/ | one hand-written subcircuit a block, comparator.spice and vicslope.spice above them |
-| layout/ | one drawing a block (preamp.py, latch.py, downshift.py) from the kit's PCells with the shapes of parts.py, draw.py, which writes them, layers.py, the one table of layer numbers, and rules.py, the own measure of LU.b and the wide-line spaces |
+| layout/ | one drawing a block (sample_hold.py, ramp.py, bias.py, preamp.py, latch.py, downshift.py, upshift.py) from the kit's PCells with the shapes of parts.py, draw.py, which writes them, layers.py, the one table of layer numbers, and rules.py, the own measure of LU.b and the wide-line spaces |
 | benches/ | ngspice decks and command benches (density, agreement, logic) of the sign-off, benches/model/ with the model's own decks, and benches/blocks/ with each block's shortest bench |
 | rtl/, tb/ | control logic, its directed testbench, the logic bench around the model, the reset test and the model's harness |
 | model/ | real-number model of the analog part |
 | flow/ | configuration, SDC and run script of the stock ORFS flow for the control logic |
 | tools/ | gm/ID tables, measurements, bench post-processing, the model's fit and runner, ramp source noise, code-density linearity, logic power, finger merging, layout pictures, datasheet tables and plots |
-| signoff/ | configurations of the converter and of the preamp, latch and down-shifter, the crossings, the locked limits copy, pending |
+| signoff/ | configurations of the converter, of each drawn block and of the crossings, the locked limits copy, pending |
 | doc/ | datasheet, design review, design notes, gm/ID curves, layout pictures and the datasheet's plots |
 | tests/ | pytest, own test inputs in tests/cases/, and the planted faults in tests/faults/ |
