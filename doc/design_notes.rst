@@ -1218,8 +1218,10 @@ INL at ss_cold.
 Since the sample-and-hold is drawn, the converter simulates its merged extraction, so a slip in its
 schematic alone no longer reaches a simulation. The park fault now carries the same wiring in the drawing
 (xmpk1's gate on the smpb track), which LVS matches, and its build runs `make merged`, so the converter's
-benches simulate the patched layout. The hold capacitor's decimal slip stays in the schematic alone and is
-a fault of signoff/sample_hold.toml, where LVS against the drawing's 51.6 um units catches it (xch1 at 53
-against 5325 um2). A copy of the slip in the drawing, with 5.16 um units at the same places, left the
+benches simulate the patched layout. The density bench at ss_cold on a patched copy of the working tree
+(with the sample-and-hold and Makefile of 2666ba5) read 1.84 and 1.22 LSB of INL on the 1.0 and 0.5 V
+ranges. The hold capacitor's decimal slip stays in the schematic alone and is a fault of
+signoff/sample_hold.toml, where LVS against the drawing's 51.6 um units catches it (53 against 5325 um2
+for the two units). A copy of the slip in the drawing, with 5.16 um units at the same places, left the
 units off the vhold riser, and `make merged` stopped at that LVS mismatch before any simulation, so the
 noise row is no longer the check that sees it.
