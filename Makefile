@@ -23,11 +23,14 @@ layout:
 	$(PYTHON) layout/draw.py all
 
 # Extractions with their parallel fingers merged, which the converter's benches simulate
+# The bias's shorted dummies are left out, as LVS leaves them out. Magic puts the whole diffusion of vbp on
+# the dummy there, and with it every whole-circuit run at ff_hot stopped at its first timepoint.
 MERGED = preamp bias sample_hold ramp upshift
 merged: layout
 	for cell in $(MERGED); do \
+	  flags=; [ $$cell = bias ] && flags=--drop-shorted; \
 	  signoff extract signoff/$$cell.toml $$cell && \
-	  $(PYTHON) tools/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	  $(PYTHON) tools/merge_fingers.py $$flags build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
 
 rules: layout

@@ -58,3 +58,16 @@ def test_missing_or_garbled_netlist_fails(tmp_path, text):
     source.write_text(text)
     assert merge_fingers.main([str(source), str(tmp_path / "out.spice")]) == 1
     assert merge_fingers.main([str(tmp_path / "absent.spice"), str(tmp_path / "out.spice")]) == 1
+
+
+def test_shorted_dummies_are_left_out_on_request(tmp_path):
+    source = tmp_path / "pair.spice"
+    source.write_text(NETLIST)
+    out = tmp_path / "merged.spice"
+    assert merge_fingers.main([str(source), str(out), "--drop-shorted"]) == 0
+    lines = out.read_text().splitlines()
+    assert "* 1 shorted dummies left out" in lines
+    devices = [line for line in lines if line.startswith("XM")]
+    assert len(devices) == 2
+    assert not any(" vdd vdd vdd vdd " in line for line in devices)
+    assert "C0 d s 1.5e-15" in lines
