@@ -235,6 +235,30 @@ small" at done. The deck ran through with a step limit of 0.05 ns, and also with
 where it read codes 67, 133 and 228 in 7.2 CPU-minutes, no slower than the other samples. The
 conversion decks now limit the step to 0.5 ns. Adding `.option rshunt=1e12` did not help there.
 
+Every block extracted in the converter's benches
+------------------------------------------------
+
+With the bias, sample-and-hold, ramp and up-shifter drawn, the converter simulates each from its
+extraction with the parallel fingers merged, as the preamp. Their Magic netlists hold 130 devices where
+the schematics hold 80. Unmerged, convert_1v0 at tt took 641 CPU-seconds against 540 for the schematics
+(two runs side by side). Merged, the four blocks held 85 devices (80 since the bias's dummies are left
+out, below), and the same deck took 545 CPU-seconds against 527 (again side by side) and read the same
+codes as unmerged: 71, 146 and 254 with the middle code 0.34 LSB from the outer line, against 71, 146,
+253 and 0.06 LSB on the schematics. convert_0v5 at tt read 67, 141 and 245 against 68, 141 and 246, the
+noise row at tt 57.34 uV rms at 125 C against 57.33, and held_node_k -0.118% against -0.117%.
+
+The first clean-clone run with every block extracted (2666ba5) stopped every whole-circuit run at
+ff_hot, the five mismatch samples of convert_0v5 and the three agreement conversions, at the first
+timepoint with "timestep too small". In the agreement's first deck at ff_hot, run by hand, the bias or
+the ramp as a schematic let the run go on, while leaving the ramp's dummy MIM strips out did not. Leaving
+out one device of the bias at a time put the stop on one dummy, a PMOS at the end of the ramp reference's
+cascode row with drain, gate and source on vbp. Magic gives that dummy the whole diffusion of vbp (17.5
+um2 and 218 um of perimeter in the raw extraction). The bias's merged netlist now leaves out its shorted
+dummies, as LVS does (tools/merge_fingers.py --drop-shorted, ten fingers), and that deck and the
+convert_0v5 deck of ff_hot sample 3 run past their first timepoint. That takes the dummies' junctions off
+vbp and vbpa, about 1% of vbp's capacitance and a few percent of vbpa's, two DC bias lines. The bias's
+own configuration still simulates Magic's netlist as it is.
+
 Runs outside CI
 ---------------
 
