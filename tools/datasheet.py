@@ -261,13 +261,14 @@ BLOCKS = [
 
 
 def layout_areas(folder, run):
-    """Each drawn block's area and extracted wiring capacitance, from the figures of the sign-off report."""
-    report = folder / "report.json"
-    if not report.is_file():
-        raise ValueError(f"no {report}")
-    found = json.loads(report.read_text())["figures"]
+    """Each drawn block's area and extracted wiring capacitance, from the report of its own sign-off run,
+    which lies beside the converter's folder."""
     rows = [("block", "area (um2)", "wiring (fF)")]
     for cell, title in BLOCKS:
+        report = folder.parent / cell / "report.json"
+        if not report.is_file():
+            raise ValueError(f"no {report}")
+        found = json.loads(report.read_text())["figures"]
         rows.append((title, f"{found[f'{cell}.area_um2']:.0f}", f"{found[f'{cell}.wiring_fF']:.1f}"))
     return HEADER + f"Drawn blocks, from the layout figures of {run}.\n\n" + simple_table(rows)
 
