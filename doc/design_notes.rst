@@ -259,6 +259,17 @@ convert_0v5 deck of ff_hot sample 3 run past their first timepoint. That takes t
 vbp and vbpa, about 1% of vbp's capacitance and a few percent of vbpa's, two DC bias lines. The bias's
 own configuration still simulates Magic's netlist as it is.
 
+The clean-clone run at 6f293b9, with every block extracted, met every row. Against the run at e4ef232,
+with four blocks as schematics, the middle code at tt moved from 0.06 to 0.34 LSB on the 1.0 V range and
+from 0.29 to 0.69 LSB on the 0.5 V range (limit 2 LSB), convert_0v5_corners from 0.79 to 0.41 LSB,
+delay_variation from 0.372 to 0.348 ns, ramp_inl from 0.086 and 0.134 to 0.055 and 0.083 LSB, the density
+INL from 0.117 and 0.168 to 0.104 and 0.109 LSB, held_node_curvature from 0.10 to 0.05 LSB, trip_headroom
+from 10.8 to 17.6 clocks, comparator_noise from 69.5 to 69.0 uV rms and power from 1.325 to 1.315 mW.
+model_agreement stayed at 1 LSB at worst. No row moved by more than its margin. The mismatch samples are
+other circuits now, because the kit draws each device's mismatch in the order of the instances and the
+extracted blocks hold other devices in another order. Sample 1 of convert_0v5 at ff_hot, for one, reads
+47, 114 and 209 where it read 68, 135 and 230.
+
 Runs outside CI
 ---------------
 

@@ -74,14 +74,14 @@ which added four more (A1 to A4). Fitting the real-number model raised one more 
      - Twenty whole-circuit runs and long clocked delay sweeps cost 250 to 290 CPU-minutes.
      - medium
      - Row-by-row CPU budget, short delay crossings, model conversions resolved arithmetically.
-     - The CI log's time for each part, recorded in the README. Not closed: the clean-clone runs at
-       2b2fcb2 and a75c2f2 took 46.7 and 49.2 minutes on 8 cores, CI's own run of e4ef232 69.5 minutes, and
-       the clean-clone run of e4ef232 91.5 minutes with its cores shared with other work at the lowest
-       priority. The runs at 55bb8a9 and 58286a2 failed when the agreement bench and the power deck ran
-       past their time-outs, which patience = 2 has doubled since. The rows need about 19,000
-       CPU-seconds, two thirds of it whole-circuit simulation, and the agreement bench's two long
-       conversions (about 1,100 clocks each) end them. doc/design_notes.rst has the simulator settings and
-       orders tried to cut them, none of which was kept.
+     - The CI log's time for each part, recorded in the README. Not closed: the clean-clone run at
+       6f293b9, with every block drawn and extracted, took 79.0 minutes on 8 cores, CI's own run of
+       e4ef232 69.5 minutes, and the clean-clone runs at 2b2fcb2 and a75c2f2 46.7 and 49.2 minutes. The
+       runs at 55bb8a9 and 58286a2 failed when the agreement bench and the power deck ran past their
+       time-outs, which patience = 2 has doubled since. The rows need about 19,000 CPU-seconds, two
+       thirds of it whole-circuit simulation, and the agreement bench's two long conversions (about 1,100
+       clocks each) end them. doc/design_notes.rst has the simulator settings and orders tried to cut
+       them, none of which was kept.
    * - R9
      - 1.0 V range, ff and 125 C: the off C2 switch may leak 20 to 44 nA and bow the ramp by 0.9 to 2 LSB.
      - medium
